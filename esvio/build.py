@@ -1,0 +1,53 @@
+# ---------------------------------------------------------------------------
+# build.py  esvio build core: GDS, LEF, CDL and Verilog
+# ---------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+
+from . import netlist, template, views
+from .cells import CORE, generator
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMITTED = {"lef": "lef", "cdl": "cdl", "verilog": "verilog"}
+
+
+def core_views(spec: template.Template) -> dict:
+    """Every view of every core cell, in memory: {relative path: text or layout}."""
+    layout = db.Layout()
+    layout.dbu = views.DBU
+    files = {"lef/esvio_site.lef": views.site_lef(spec)}
+    for name in CORE:
+        module = generator(name)
+        canvas = module.draw(spec)
+        drawing = canvas.finish()
+        canvas.write(layout)
+        circuit = netlist.read(ROOT / "cells" / f"{name}.spice")
+        if circuit.name != name:
+            raise netlist.NetlistError(f"cells/{name}.spice holds {circuit.name}")
+        files[f"lef/{name}.lef"] = views.lef(drawing, circuit, module.CLASS)
+        files[f"cdl/{name}.cdl"] = views.cdl(circuit)
+        files[f"verilog/{name}.v"] = views.verilog(circuit)
+    return {"layout": layout, "files": files}
+
+
+def build_core(out: Path = ROOT / "build", update: bool = False, template_path=None) -> dict:
+    spec = template.load(template_path)
+    made = core_views(spec)
+
+    # write only once everything was made
+    gds = out / "gds" / "esvio_core.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    made["layout"].write(str(gds))
+    for relative, text in made["files"].items():
+        target = out / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
+        if update:
+            committed = ROOT / relative
+            committed.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(target, committed)
+    return {"gds": gds, "used_height": spec.used_height(), "height": spec.height,
+            "tracks": spec["row.tracks"], "files": sorted(made["files"])}

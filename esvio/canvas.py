@@ -1,0 +1,308 @@
+# ---------------------------------------------------------------------------
+# canvas.py  row-cell drawing on the template, with PDKMaster
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+from c4m.pdk.ihpsg13g2 import pdkmaster as pdk
+from pdkmaster.io.klayout.export import export2db
+from pdkmaster.technology import geometry as geo
+
+from . import kit
+from .template import Template
+
+PRIMS = pdk.tech.primitives
+DEVICE = {"nmos": PRIMS["sg13g2_hv_nmos"], "pmos": PRIMS["sg13g2_hv_pmos"]}
+MODEL = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+TEXT_DATATYPE = 25
+BOUNDARY = (189, 0)
+
+
+def snap(value: float) -> float:
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+@dataclass
+class Rect:
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+    def __post_init__(self):
+        self.left, self.bottom, self.right, self.top = (snap(v) for v in (self.left, self.bottom, self.right, self.top))
+        if self.left >= self.right or self.bottom >= self.top:
+            raise ValueError(f"empty rectangle {self}")
+
+    @property
+    def centre(self):
+        return ((self.left + self.right) / 2, (self.bottom + self.top) / 2)
+
+
+@dataclass
+class Device:
+    """A drawn transistor: its Metal1 landing for each terminal."""
+    kind: str
+    gate: Rect
+    source: Rect
+    drain: Rect
+    length: float
+    width: float
+
+
+@dataclass
+class Pin:
+    name: str
+    layer: str
+    rect: Rect
+    use: str = "SIGNAL"
+    direction: str = "INOUT"
+
+
+@dataclass
+class Drawing:
+    name: str
+    width: float
+    height: float
+    shapes: list = field(default_factory=list)   # (layer, Rect)
+    pins: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+
+
+class Canvas:
+    """One row cell in N orientation, origin at its lower left corner."""
+
+    def __init__(self, template: Template, name: str, sites: int):
+        self.t = template
+        self.name = name
+        self.sites = sites
+        self.width = snap(sites * template.site)
+        self.height = template.height
+        self.layout = pdk.layoutfab.new_layout()
+        self.drawing = Drawing(name, self.width, self.height)
+        self.r = kit.rule
+
+    # Primitives
+
+    def rect(self, layer: str, left, bottom, right, top) -> Rect:
+        box = Rect(left, bottom, right, top)
+        if box.left < 0 or box.bottom < 0 or box.right > self.width + 1e-9 or box.top > self.height + 1e-9:
+            raise ValueError(f"{self.name}: {layer} {box} lies outside the cell")
+        self.layout.add_shape(layer=PRIMS[layer], net=None, shape=geo.Rect(
+            left=box.left, bottom=box.bottom, right=box.right, top=box.top))
+        self.drawing.shapes.append((layer, box))
+        return box
+
+    def contact(self, x, y) -> Rect:
+        half = self.r("Cnt.a") / 2
+        return self.rect("Cont", x - half, y - half, x + half, y + half)
+
+    def contact_column(self, x, low, high) -> tuple:
+        """Contacts centred in [low, high] along y, Activ enclosure taken from the span."""
+        size, space, inset = self.r("Cnt.a"), self.r("Cnt.b"), self.r("Cnt.c")
+        room = high - low - 2 * inset
+        count = int((room + space) // (size + space) + 1e-9)
+        if count < 1:
+            raise ValueError(f"{self.name}: no contact fits between {low} and {high}")
+        span = count * size + (count - 1) * space
+        start = low + (high - low - span) / 2 + size / 2
+        ys = [snap(start + n * (size + space)) for n in range(count)]
+        for y in ys:
+            self.contact(x, y)
+        return ys[0] - size / 2, ys[-1] + size / 2
+
+    def metal1(self, left, bottom, right, top) -> Rect:
+        return self.rect("Metal1", left, bottom, right, top)
+
+    def vertical(self, x, low, high, width=None) -> Rect:
+        half = (width or self.t["pins.metal1_width"]) / 2
+        return self.metal1(x - half, low, x + half, high)
+
+    def horizontal(self, y, left, right, width=None) -> Rect:
+        half = (width or self.t["pins.metal1_width"]) / 2
+        return self.metal1(left, y - half, right, y + half)
+
+    # Template parts
+
+    def rails(self):
+        rail = self.t["rails.width"]
+        vss = self.metal1(0, 0, self.width, rail)
+        vdd = self.metal1(0, self.height - rail, self.width, self.height)
+        self.drawing.pins.append(Pin("VDD", "Metal1", vdd, "POWER"))
+        self.drawing.pins.append(Pin("VSS", "Metal1", vss, "GROUND"))
+
+    def nwell(self):
+        self.rect("NWell", 0, self.t["wells.nwell_edge"], self.width, self.height)
+
+    def rings(self, solid: bool = False, dense: bool = False):
+        """Both guard rings, or solid ties where the cell is too narrow for a ring."""
+        t, ring = self.t, self.t["ring.width"]
+        hole = self.r("Act.b") + 2 * self.r("Act.a")
+        p_inset, n_inset = t["ring.ptap_side_inset"], t["ring.ntap_side_inset"]
+        if self.width - 2 * p_inset < ring or self.width - 2 * n_inset < ring:
+            return False
+        p_box = (p_inset, t["ring.ptap_low"], self.width - p_inset, t["ring.ptap_high"] + ring)
+        n_box = (n_inset, t["ring.ntap_low"], self.width - n_inset, t["ring.ntap_high"] + ring)
+        p_solid = solid or p_box[2] - p_box[0] < 2 * ring + hole
+        n_solid = solid or n_box[2] - n_box[0] < 2 * ring + hole
+        self._ring(p_box, p_solid)
+        self._ring(n_box, n_solid)
+
+        # pSD over the ptap1 ring
+        enclosure = self.r("pSD.c1")
+        left, right = p_inset - enclosure, self.width - p_inset + enclosure
+        low, high = t["implants.psd_low"], t["implants.psd_high"]
+        if p_solid:
+            self.rect("pSD", left, low[0], right, high[1])
+        else:
+            self.rect("pSD", left, low[0], right, low[1])
+            self.rect("pSD", left, high[0], right, high[1])
+            self.rect("pSD", left, low[1], p_inset + ring + enclosure, high[0])
+            self.rect("pSD", self.width - p_inset - ring - enclosure, low[1], right, high[0])
+
+        # ties to the rails
+        pitch = t["ring.contact_pitch"]
+        xs = [snap(k * pitch) for k in range(1, round(self.width / pitch))]
+        inset = self.r("Cnt.c") + self.r("Cnt.a") / 2
+        for x in xs:
+            if p_box[0] + inset <= x <= p_box[2] - inset:
+                if dense and p_solid:
+                    low_y, high_y = self.contact_column(x, p_box[1], p_box[3])
+                    self.vertical(x, 0, high_y + self.r("M1.c1"), self.r("Cnt.a"))
+                else:
+                    self.contact(x, p_box[1] + ring / 2)
+            if n_box[0] + inset <= x <= n_box[2] - inset:
+                if dense and n_solid:
+                    low_y, high_y = self.contact_column(x, n_box[1], n_box[3])
+                    self.vertical(x, low_y - self.r("M1.c1"), self.height, self.r("Cnt.a"))
+                else:
+                    self.contact(x, n_box[3] - ring / 2)
+        return True
+
+    def _ring(self, box, solid):
+        left, bottom, right, top = box
+        ring = self.t["ring.width"]
+        if solid:
+            self.rect("Activ", left, bottom, right, top)
+            return
+        self.rect("Activ", left, bottom, right, bottom + ring)
+        self.rect("Activ", left, top - ring, right, top)
+        self.rect("Activ", left, bottom + ring, left + ring, top - ring)
+        self.rect("Activ", right - ring, bottom + ring, right, top - ring)
+
+    def oxide_box(self, kind: str):
+        t = self.t
+        inset = t[f"ring.{'ptap' if kind == 'nmos' else 'ntap'}_side_inset"] + t["ring.width"] + self.r("TGO.b")
+        low, high = t[f"regions.{kind}_oxide"]
+        return Rect(inset, low, self.width - inset, high)
+
+    def regions(self, kinds=("nmos", "pmos")):
+        for kind in kinds:
+            box = self.oxide_box(kind)
+            self.rect("ThickGateOx", box.left, box.bottom, box.right, box.top)
+        if "pmos" in kinds:
+            inset = self.t["ring.ntap_side_inset"] + self.t["ring.width"] + self.r("pSD.d1")
+            low, high = self.t["implants.psd_pmos"]
+            self.rect("pSD", inset, low, self.width - inset, high)
+
+    # Devices
+
+    def transistor(self, kind: str, x: float, length: float, width: float,
+                   source: str = "left") -> Device:
+        """A one-finger hv device with its gate centred at x.
+
+        The finger sits on the region's outer edge (the NMOS next to VSS, the
+        PMOS next to VDD), and the poly landing lies between the finger and
+        the middle of the cell.
+        """
+        r, t = self.r, self.t
+        low, high = t[f"regions.{kind}_oxide"]
+        if kind == "nmos":
+            bottom = low + r("TGO.c")
+            top = bottom + width
+            if top > high - r("TGO.c") + 1e-9:
+                raise ValueError(f"{self.name}: NMOS width {width} exceeds the region")
+        else:
+            top = high - r("TGO.c")
+            bottom = top - width
+            if bottom < low + r("TGO.c") - 1e-9:
+                raise ValueError(f"{self.name}: PMOS width {width} exceeds the region")
+        sd = r("Cnt.f") + r("Cnt.a") + r("Cnt.c")
+        centre_y = snap((bottom + top) / 2)
+        self.layout.add_primitive(DEVICE[kind], x=x, y=centre_y, l=length, w=width, sd_width=sd)
+        self.drawing.shapes.append(("GatPoly", Rect(x - length / 2, bottom - r("Gat.c"), x + length / 2, top + r("Gat.c"))))
+
+        # source and drain
+        offset = length / 2 + r("Cnt.f") + r("Cnt.a") / 2
+        landings = {}
+        for side, sx in (("left", x - offset), ("right", x + offset)):
+            first, last = self.contact_column(sx, bottom, top)
+            landings[side] = self.vertical(sx, first - r("M1.c1"), last + r("M1.c1"), r("Cnt.a"))
+        drain_side = "right" if source == "left" else "left"
+
+        # gate landing
+        up = kind == "nmos"
+        reach = r("Cnt.e") + r("Cnt.a") + r("Cnt.d")
+        pad_low, pad_high = (top, top + reach) if up else (bottom - reach, bottom)
+        pad = self.rect("GatPoly", x - length / 2, pad_low, x + length / 2, pad_high)
+        cy = pad_high - r("Cnt.d") - r("Cnt.a") / 2 if up else pad_low + r("Cnt.d") + r("Cnt.a") / 2
+        self.contact(x, cy)
+        half = r("Cnt.a") / 2
+        gate = self.metal1(x - half, cy - half - r("M1.c1"), x + half, cy + half + r("M1.c1"))
+        device = Device(kind, gate, landings[source], landings[drain_side], length, width)
+        self.drawing.devices.append(device)
+        return device
+
+    def path(self, points, width=None) -> list:
+        """Metal1 along a Manhattan path of (x, y) points."""
+        half = (width or self.t["pins.metal1_width"]) / 2
+        pieces = []
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise ValueError(f"{self.name}: path step {(x0, y0)} to {(x1, y1)} is not Manhattan")
+            pieces.append(self.metal1(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+        return pieces
+
+    def pin_x(self, index: int) -> float:
+        return snap(self.t["pins.offset"] + index * self.t["pins.grid"])
+
+    def track_near(self, y: float, above: int = 0) -> float:
+        """Centre of the horizontal track nearest y, moved up by some tracks."""
+        pitch = self.t["row.track_pitch"]
+        return snap((round(y / pitch - 0.5) + above + 0.5) * pitch)
+
+    def to_rail(self, landing: Rect, rail: str, width=None):
+        """Metal1 from a landing straight to VSS or VDD."""
+        x = landing.centre[0]
+        if rail == "VSS":
+            return self.vertical(x, 0, landing.top, width or (landing.right - landing.left))
+        return self.vertical(x, landing.bottom, self.height, width or (landing.right - landing.left))
+
+    def pin(self, name: str, rect: Rect, direction: str):
+        self.drawing.pins.append(Pin(name, "Metal1", rect, "SIGNAL", direction))
+
+    # Output
+
+    def finish(self) -> Drawing:
+        self.rect("prBoundary", 0, 0, self.width, self.height)
+        return self.drawing
+
+    def write(self, layout: db.Layout) -> db.Cell:
+        cell = layout.create_cell(self.name)
+        dbu = layout.dbu
+        for shape in self.layout.polygons:
+            number, datatype = pdk.gds_layers[shape.mask.name]
+            if (number, datatype) == pdk.gds_layers["prBoundary"]:
+                number, datatype = BOUNDARY
+            index = layout.layer(number, datatype)
+            exported = export2db(shape.shape)
+            for piece in (exported if not isinstance(exported, (db.DBox, db.DPolygon, db.DSimplePolygon)) else [exported]):
+                cell.shapes(index).insert(piece.to_itype(dbu) if hasattr(piece, "to_itype") else piece)
+        for pin in self.drawing.pins:
+            number = pdk.gds_layers[pin.layer][0]
+            box = db.DBox(pin.rect.left, pin.rect.bottom, pin.rect.right, pin.rect.top)
+            cell.shapes(layout.layer(number, 2)).insert(box.to_itype(dbu))
+            text = db.DText(pin.name, db.DTrans(db.DVector(*pin.rect.centre)))
+            cell.shapes(layout.layer(number, TEXT_DATATYPE)).insert(text.to_itype(dbu))
+        return cell

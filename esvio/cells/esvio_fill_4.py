@@ -1,0 +1,11 @@
+# ---------------------------------------------------------------------------
+# esvio_fill_4.py  filler of 4 sites
+# ---------------------------------------------------------------------------
+
+from ._filler import CLASS, draw_filler
+
+SITES = 4
+
+
+def draw(template):
+    return draw_filler(template, "esvio_fill_4", SITES)

@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------------------
+# cli.py  the esvio command
+# ---------------------------------------------------------------------------
+
+import argparse
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import kit, logic, netlist, template
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = {"core": "signoff/esvio.toml"}
+
+
+def build(args) -> int:
+    from .build import build_core
+    try:
+        result = build_core(out=Path(args.out), update=args.update, template_path=args.template)
+    except (template.TemplateError, netlist.NetlistError, logic.LogicError, kit.KitError, ValueError) as error:
+        print(f"esvio build: {error}", file=sys.stderr)
+        return 1
+    print(f"esvio build: wrote {result['gds']} and {len(result['files'])} views")
+    print(f"esvio build: the inverter uses {result['used_height']:.2f} um of the "
+          f"{result['height']:.2f} um row ({result['tracks']} tracks)")
+    return 0
+
+
+def check(args) -> int:
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        print("esvio check: the signoff command is not on PATH", file=sys.stderr)
+        return 1
+    return subprocess.call([signoff, "run", CONFIG[args.what], "--only", args.check], cwd=ROOT)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="esvio")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    making = commands.add_parser("build", help="draw the cells and write their views under build/")
+    making.add_argument("what", choices=["core"])
+    making.add_argument("--update", action="store_true", help="also rewrite the committed LEF, CDL and Verilog")
+    making.add_argument("--template", help="another template file, for tests")
+    making.add_argument("--out", default=str(ROOT / "build"), help="folder for the built views")
+    making.set_defaults(run=build)
+
+    checking = commands.add_parser("check", help="one signoff check, its output and exit code unchanged")
+    checking.add_argument("check", choices=["drc", "lvs"])
+    checking.add_argument("what", choices=sorted(CONFIG))
+    checking.set_defaults(run=check)
+
+    args = parser.parse_args(argv)
+    return args.run(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+# ---------------------------------------------------------------------------
+# test_netlist_logic.py  schematic reader and switch-level function
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from esvio import logic, netlist
+
+CASES = Path(__file__).parent / "cases" / "netlists"
+CELLS = Path(__file__).parent.parent / "cells"
+
+
+def read_text(tmp_path, text):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    return netlist.read(path)
+
+
+# Reader
+
+def test_inverter_devices():
+    circuit = netlist.read(CELLS / "esvio_inv_1.spice")
+    assert circuit.ports == ["A", "Y", "VDD", "VSS"]
+    nmos, pmos = circuit.devices
+    assert (nmos.model, nmos.length, nmos.width) == ("sg13_hv_nmos", pytest.approx(0.6e-6), pytest.approx(1.0e-6))
+    assert (pmos.kind, pmos.length, pmos.width) == ("pmos", pytest.approx(0.5e-6), pytest.approx(2.5e-6))
+
+
+def test_continuation_and_units():
+    circuit = netlist.read(CASES / "continued.spice")
+    assert circuit.devices[0].length == pytest.approx(0.6e-6)
+    assert circuit.devices[1].length == pytest.approx(500e-9)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="does not exist"):
+        netlist.read(tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt c A Y\nXMN Y A VSS VSS sg13_hv_nmos l=0.6u w=1u\n", "no complete"),
+    (".subckt c A Y\nXMN Y A VSS sg13_hv_nmos l=0.6u w=1u\n.ends c\n", "drain gate source bulk"),
+    (".subckt c A Y\nXMN Y A VSS VSS nfet l=0.6u w=1u\n.ends c\n", "unknown device"),
+    (".subckt c A Y\nXMN Y A VSS VSS sg13_hv_nmos w=1u\n.ends c\n", "has no l"),
+    (".subckt c A Y\nXMN Y A VSS VSS sg13_hv_nmos l=0.6q w=1u\n.ends c\n", "unknown unit"),
+    (".subckt c A Y\nXMN Y A VSS VSS sg13_hv_nmos l=zero w=1u\n.ends c\n", "not a number"),
+    (".subckt c A Y\nR1 A Y 1k\n.ends c\n", "cannot read"),
+    (".subckt c A A\n.ends c\n", "repeats a port"),
+    (".subckt c A Y\n.ends d\n", "closes c"),
+])
+def test_garbled_schematic(tmp_path, text, words):
+    with pytest.raises(netlist.NetlistError, match=words):
+        read_text(tmp_path, text)
+
+
+# Switch level
+
+def test_inverter_function():
+    function = logic.evaluate(netlist.read(CELLS / "esvio_inv_1.spice"))
+    assert function.inputs == ["A"] and function.outputs == ["Y"]
+    assert function.table == {(0,): {"Y": 1}, (1,): {"Y": 0}}
+    assert logic.expression(function, "Y") == "~A"
+
+
+@pytest.mark.parametrize("cell, output, level", [("esvio_tiehi", "HI", 1), ("esvio_tielo", "LO", 0)])
+def test_ties_settle_to_their_level(cell, output, level):
+    function = logic.evaluate(netlist.read(CELLS / f"{cell}.spice"))
+    assert function.inputs == [] and function.constant(output) == level
+
+
+def test_nand2_function():
+    function = logic.evaluate(netlist.read(CASES / "nand2.spice"))
+    assert [function.table[v]["Y"] for v in [(0, 0), (0, 1), (1, 0), (1, 1)]] == [1, 1, 1, 0]
+    assert logic.expression(function, "Y") == "(~A & ~B) | (~A & B) | (A & ~B)"
+
+
+def test_two_driven_states_give_no_level():
+    function = logic.evaluate(netlist.read(CASES / "latch.spice"))
+    assert function.table[()] == {"Q": None, "QB": None}
+
+
+def test_fighting_output_is_refused():
+    with pytest.raises(logic.LogicError, match="no consistent state"):
+        logic.evaluate(netlist.read(CASES / "fight.spice"))
+
+
+def test_floating_output_has_no_expression(tmp_path):
+    circuit = read_text(tmp_path, ".subckt c A Y VDD VSS\nXMN Y A VSS VSS sg13_hv_nmos l=0.6u w=1u\n.ends c\n")
+    function = logic.evaluate(circuit)
+    assert function.table == {(0,): {"Y": None}, (1,): {"Y": 0}}
+    with pytest.raises(logic.LogicError, match="floats or fights"):
+        logic.expression(function, "Y")
+
+
+def test_port_without_device(tmp_path):
+    circuit = read_text(tmp_path, ".subckt c A Y VDD VSS\nXMN Y Y VSS VSS sg13_hv_nmos l=0.6u w=1u\n.ends c\n")
+    with pytest.raises(logic.LogicError, match="port A reaches no device"):
+        logic.directions(circuit)
