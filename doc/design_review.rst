@@ -1,0 +1,187 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review findings and what covers each
+.. ---------------------------------------------------------------------------
+
+===================
+esvio design review
+===================
+
+The library's design was reviewed before any part was built, again by a
+second reading of the plan, and once more for the changes of
+``doc/amendments.rst``. This document lists every finding with its failing
+case, its severity, the fix, and the test or run that covers it. A finding
+whose part does not exist yet says so and stands in ``signoff/pending``.
+
+1 First review of the plan
+==========================
+
+The first review read the requirements and the plan before any design work.
+Each finding changed the plan. The table gives the project's coverage of
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - 3.3 V mode at slow: VDD = 3.00 V but VDDIO = 3.036 V, so VDDIO exceeds
+       VDD and every design has a negative stress margin.
+     - serious
+     - In the 3.3 V mode VDDIO equals the corner's VDD; ±8% holds only for
+       the 1.2 to 2.5 V modes.
+     - The locked esvio_io corners (slow_3v3 at VDDIO = 3.0 V), copied into
+       ``signoff/esvio_io.limits.toml``. The overstress row is not built yet.
+   * - R2
+     - A VDDIO detector that splits 2.5 V from 3.3 V has no corner-proof
+       window (VDD − VDDIO can be 0.30 V, below the hv PMOS threshold).
+     - serious
+     - The paper's sense is kept: VL = VDD in all modes, 0 V only when VDDIO
+       exceeds VDD.
+     - Not built yet (esvio_vddio_detector, row ``plan:row:vl_dc``).
+   * - R3
+     - A Vbias cascode in the level converter leaves Q low at 0.60 to 0.78 V,
+       so PM201 is subthreshold in the 1.2 V mode.
+     - serious
+     - No cascode; Q falls to 0 V; DC row Q low ≤ 0.1 V in every mode.
+     - Not built yet (esvio_level_converter, row ``plan:row:q_low``).
+   * - R4
+     - Without a VDDL well an hv PMOS on VDDL has 2.1 V of back bias and an lv
+       PMOS sees 3.3 V gate to bulk.
+     - serious
+     - VDDL NWell island with its own ntap1 ring, lv devices outside
+       ThickGateOx, every PMOS bulk on its own supply.
+     - Island spacing rules in ``spec/template.toml`` (``islands``), checked
+       against NW.b1 by the template reader and its tests. The predriver and
+       input buffer are not built yet.
+   * - R5
+     - A 3.60 V rating exceeded the process specification's 3.3 V, and a
+       cold-spare PAD of 3.564 V passed the plan.
+     - serious
+     - Rating 3.30 V settled and 3.63 V peak, VDD capped at 3.3 V, cold-spare
+       PAD at most 3.30 V.
+     - The rating is in ``spec/template.toml`` (``rating``); the reader
+       refuses a settled value above the peak and a length below the kit's
+       rule (tests ``rating`` and ``Gat.a1`` to ``Gat.a4``). The overstress
+       check is not built yet.
+   * - R6
+     - Row cells driving PM201's and NM202's gates (1.2 pF and 0.5 pF) stop
+       the 1.2 V rate near 8.5 MHz.
+     - serious
+     - Final Vg1 and Vg4 buffers inside the slice; row cells drive about
+       50 fF; island clearances from the top and side edges.
+     - Island clearances in the template (tests ``NW.b1``). The slice is not
+       built yet.
+   * - R7
+     - The slice supply on one Metal3 track carries 7.8 mA average against a
+       0.6 mA limit.
+     - serious
+     - Slices fed from TopMetal1 and TopMetal2; Metal3 tracks serve row cells
+       only.
+     - Not built yet (esvio_port4).
+   * - R8
+     - A 12-step rate bisection in CI takes about 85 minutes on 2 cores.
+     - serious
+     - One transient per mode, corner and temperature at the specified rate
+       in CI; bisection only in ``esvio modes``.
+     - CI time per step is recorded at each landing. The row cells' CI run
+       took 73 s in all (install 44 s, tests 7 s, sign-off 22 s) on a clean
+       clone.
+   * - R9
+     - The supply rule "settled ≤ VDD + 10 mV" fails a correct design by
+       290 mV in cold spare.
+     - serious
+     - The supply rule takes the highest voltage the bench applies,
+       including a PAD forced from outside.
+     - Not built yet (overstress check).
+   * - R10
+     - VDDIO and VDDL pins symmetric about mid-height swap in flipped rows,
+       so one stripe per row shorts them in every FS row.
+     - moderate
+     - Each net at a 16.80 µm pitch with offsets t and 16.80 − t.
+     - ``spec/template.toml`` holds both offsets of each net; the reader
+       refuses an FS offset that is not the mirror and two nets on one track
+       (tests ``R10``). The block grid is not built yet.
+   * - R11
+     - An input buffer on VDD fights a PAD held at 1.8 V and draws 50 to
+       100 µW per bit.
+     - moderate
+     - Pass device, first inverter and keeper on VDDIO in a VDDIO island.
+     - Not built yet (esvio_input_buffer).
+   * - R12
+     - OE at 1.2 V reaching the slice is read high by hv gates on VDD.
+     - moderate
+     - The predriver gives OEH at VDD level.
+     - Not built yet (esvio_predriver).
+   * - R13
+     - The kit platform's tracks put an 8.40 µm row at 17.5 router tracks.
+     - moderate
+     - build/platform writes its own track file, 0.42 µm by 0.48 µm.
+     - Not built yet (esvio_port4).
+   * - R14
+     - Slow Liberty only at 125 °C, while the hv PMOS is 27% weaker at
+       −40 °C in the 1.2 V mode.
+     - moderate
+     - Cells with a VDDIO pin are judged at slow at both temperature ends.
+     - The locked esvio_io corners (slow_*_cold and slow_*_hot). No cell
+       with a VDDIO pin is built yet.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the specification found five more cases.
+Nothing was simulated for them when they were filed. Each held for the plan
+as written, and each part it concerns is not built yet. The rules that now
+bind those parts are in ``doc/amendments.rst`` (sections 2 to 6), and each
+case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - VDD and VDDIO at 3.3 V with VDDL still at 0 V: the predriver's level-up
+       pairs have both inputs at 0 V, OEH can settle high and the slice
+       drives PAD against the sensor.
+     - serious
+     - OEH, UP and DN forced to receive from VDD alone while VDDL is absent
+       (amendments, section 2).
+     - Not built yet: row ``plan:case:vddl_absent`` (VDDL = 0 V, PAD at
+       0 V and 3.3 V).
+   * - S2
+     - VDDIO at 2.5 V before VDD: both pull-downs of the level converter are
+       off, Q can rest low, PM201 and PM202 conduct and PAD is driven.
+     - serious
+     - A PMOS from VDDIO to Q gated by VL (amendments, section 3).
+     - Not built yet: row ``plan:case:vddio_first`` (VDDIO ramp with VDD at
+       0 V and PAD held low).
+   * - S3
+     - Vnwell2 tracking PAD while driving 1 forward-biases PM202's source
+       junction by up to VDDIO on each rising edge.
+     - serious
+     - Vnwell2 on VDDIO while driving 1; a forward-bias limit in the
+       overstress check (amendments, section 4).
+     - Not built yet: row ``plan:case:nwell2_forward_bias``.
+   * - S4
+     - VDD = 3.3 V with VDDL = 1.08 V at slow NMOS and fast PMOS is no corner,
+       so a level-up pair can stick at an allowed supply setting.
+     - moderate
+     - Gating row at VDD 3.3 V, VDDL 1.08 V, sf, −40 °C and 125 °C
+       (amendments, section 5).
+     - Not built yet: row ``plan:case:sf_level_up``.
+   * - S5
+     - Receive at 1.2 V left to a later release blocks this release, because
+       no release can be made while the pending list holds a row.
+     - serious
+     - Pass NMOS gated from VDD, level-down sized for 1.104 V, 1.2 V receive
+       in this release (amendments, section 6).
+     - Not built yet: row ``plan:row:receive_1v2``.
