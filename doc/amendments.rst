@@ -60,14 +60,27 @@ lv inverters of the predriver have no supply, both inputs of each hv level-up
 pair sit at 0 V and the pair settles by mismatch, so OEH can settle high and
 the slice can drive PAD.
 
-Rule for esvio_predriver: while VDDL is below its presence threshold, OEH is
+Rule for esvio_predriver: while VDDL cannot switch the level-up pairs, OEH is
 held at 0 V and UP and DN at their receive levels (UP at VDD, DN at 0 V) by
-devices supplied from VDD alone. The threshold lies between 0.3 V and the
-least VDDL of the slow corner (1.08 V) at every process corner and both
-temperature ends, so a valid VDDL is never taken for an absent one.
+devices supplied from VDD alone. The hold is released by a replica level-up
+pair with less margin than the real pairs, so it stays engaged until every
+pair can follow its input (review C2); an absolute threshold near an hv
+threshold would leave 0.2 to 0.5 V of VDDL in which the hold is off and the
+pairs are stuck. The detector draws at most 0.3 uA from VDD at ff and -40 C
+with VDDL present, and one detector serves the whole port (review C3). UP
+and its complement are defined for VDD below an hv threshold, so that Q
+keeps its level while VDD ramps (review C7).
 
-Row: VDDL = 0 V, VDD = VDDIO = 3.3 V, PAD held at 0 V and at 3.3 V; PAD
-current at most the powered receive leakage (2 uA), OEH at most 0.1 V.
+Rows, at tt, ss, ff, sf and fs at -40 C and 125 C (review C4):
+
+* VDDL = 0 V, VDD = VDDIO = 3.3 V, PAD held at 0 V and at 3.3 V: PAD current
+  at most 2 uA, OEH at most 0.1 V, UP at least VDD - 0.1 V, DN at most 0.1 V.
+* VDD ramped from 0 V to 3.3 V in 300 steps with VDDL = 0 V: OEH at most
+  0.1 V at every step.
+* VDDL swept from 1.32 V to 0 V in 133 steps with OE toggled at each step:
+  OEH follows OE or stays at most 0.1 V at every step.
+* The detector's supply current with VDDL present counts in the static
+  power row.
 
 3 Level converter with VDDIO before VDD
 =======================================
@@ -80,12 +93,19 @@ case does not hold.
 
 Rule for esvio_level_converter: a PMOS from VDDIO to Q, its gate on VL and
 its bulk on VDDIO, holds Q at VDDIO while VL is at 0 V. In powered operation
-VL = VDD >= VDDIO, so the device is off. Its drain adds capacitance to Q,
-which the converter's 50 fF budget must include.
+VL = VDD >= VDDIO, so the device is off. The cell gains a VL input, so its
+schematic, layout, LEF, CDL, Verilog and Liberty carry one more port and the
+demonstrator routes VL to each converter (review C8).
 
-Row: VDDIO ramped to 2.5 V and to 3.3 V with VDD at 0 V and PAD held at 0 V;
-PAD current at most the cold-spare leakage limit (2 uA), Q within 0.1 V of
-VDDIO.
+Rows, with VL from the VDDIO detector and not forced, at ss, tt and ff at
+both temperature ends (review C5, C6):
+
+* VDD = 0 V, VDDIO at each lower mode's nominal and ±8% (1.104 to 2.7 V),
+  PAD held at 0 V and at VDDIO: PAD current at most 2 uA, Q within 0.1 V of
+  VDDIO.
+* VDD ramped from 0 V to 3.0 V in 300 steps with VDDIO at 1.104 V and at
+  1.8 V, PAD at 0 V and at VDDIO: PAD current at most 2 uA at every step
+  (review C7).
 
 4 Floating n-well when driving 1
 ================================
@@ -95,15 +115,31 @@ the start of a rising edge PAD is near 0 V and PM202's source near VDDIO, so
 the source junction is forward biased and the vertical PNP injects into the
 substrate on every rising edge, and without end if PAD is shorted low.
 
-Rule for esvio_output_slice: while driving 1, Vnwell2 is connected to VDDIO
-by a well switch, and follows PAD only when PAD exceeds VDDIO (receive, cold
-spare). PM202 then has no body effect, because its source is at VDDIO when
-PM201 conducts. The PM202-bulk fault (bulk tied to VDD) still cuts the 1.2 V
-pull-up current, since VDD exceeds VDDIO by 2.1 V there.
+Rule for esvio_output_slice: for the whole transmit state (OEH high),
+whatever the data, Vnwell2 is connected to VDDIO by a well switch, so the
+switch never closes on a rising edge (review C9). In receive and with the
+supplies off, Vnwell and Vnwell2 follow the highest of VDD, VDDIO and PAD,
+not VDD alone, because with VDDIO on and VDD at 0 V a well held at VDD
+forward-biases PM202's drain by about 0.54 V (review C6). PM202 has no body
+effect while transmitting, since its source is at VDDIO when PM201
+conducts. The plan's bias table ("tracks PAD" when driving 1, "VDD" in
+receive) is replaced by this rule.
 
-The overstress check also limits forward bias: no source or drain junction
-of any device may be forward biased by more than 0.30 V at any time of a
-switching edge, at every corner and both temperature ends.
+The PM202-bulk fault (bulk tied to VDD) still fails the 1.2 V I_OH row at
+every corner, but by very different margins: the device runs of the review
+give a current cut of 9.2 times at ff and 125 C and 1.3e6 times at ss and
+-40 C, with VDD above VDDIO by 1.90 V at slow and 2.00 V at fast (review
+C11). Holding Vnwell2 at VDDIO costs 22% of the 1.2 V pull-up current at ss
+and -40 C against a well that tracks the source, so the pull-up stack must
+be sized for that.
+
+The overstress check limits forward bias: on the CI switching transients of
+every mode, corner and temperature, from the first edge to the end of the
+run, no source or drain junction may be forward biased by more than 0.30 V.
+A PAD driven above VDDIO from outside (the injection study, a cold-spare
+ramp) forward-biases the floating well by design until its switch closes,
+so those runs carry their own limit on junction current instead (review
+C10).
 
 5 Level-up pairs at low VDDL and high VDD
 =========================================
@@ -113,8 +149,12 @@ must then overpower an hv PMOS with VDD on its gate. The corners of the plan
 pair 3.3 V only with 1.2 V or 1.32 V.
 
 Rule for esvio_predriver and the demonstrator: a gating row at VDD = 3.3 V,
-VDDL = 1.08 V, slow NMOS with fast PMOS (sf), at -40 C and 125 C, in which
-OEH, UP and DN switch fully (within 10% of their rails) for each input edge.
+VDDL = 1.08 V, hv devices at sf and lv devices at ss, at -40 C and 125 C,
+with Dout and OE toggling at 40 MHz. OEH, UP and DN must settle within 10%
+of their rails over the last 20% of each half period (review C12). The
+review's device runs put the needed NMOS to PMOS width ratio of a level-up
+pair at 8.36 at sf and 125 C against 5.85 to 6.21 at the plan's slow corner,
+so the hot end is the worse one.
 
 6 Receive at 1.2 V in this release
 ==================================
@@ -125,9 +165,34 @@ already judge cells with a VDDIO pin at 1.104 V. An NMOS pass device gated
 from VDDIO passes only VDDIO less a threshold, which at 1.104 V is a few
 tenths of a volt.
 
-Rule for esvio_input_buffer: the pass NMOS is gated from VDD, so the full PAD
-level reaches the first inverter, which with its keeper stays on VDDIO in a
-VDDIO island. The level-down to Din is sized to switch from a 1.104 V swing
-at every corner and both temperature ends. In cold spare VDD is 0 V and the
-pass device is off. Receive at 1.2, 1.8, 2.5 and 3.3 V is required of this
-release, and the calibrated input buffer of the paper is not built.
+Rule for esvio_input_buffer: the pass NMOS gate is driven to VDD while VDDIO
+is present and to 0 V otherwise, by a VDDIO-present signal supplied from VDD.
+A gate tied to VDD alone conducts with VDD on and VDDIO off: the review's
+device runs give 27 to 94 uA from a PAD held at 1.2 to 3.3 V into the VDDIO
+island through the keeper's drain junction, which also back-powers an open
+VDDIO rail (review C1). The first inverter and keeper stay on VDDIO in a
+VDDIO island. In cold spare VDD is 0 V and the pass device is off.
+
+Rows, at every corner at both temperature ends:
+
+* VDD = 3.0 V and 3.3 V, VDDIO = 0 V (held at 0 V and left open), PAD at
+  1.296 V, 1.944 V and 2.70 V: PAD current at most 2 uA, an open VDDIO rail
+  at most 0.1 V.
+* Receive in each mode (review C13): PAD driven rail to rail at VDDIO with
+  the mode's rate from the specification table, Din toggling with a duty
+  cycle of 45 to 55% at VDDL. The delay limit from PAD to Din is set with the
+  buffer's first measured figures and stands as a pending row until then.
+
+Receive at 1.2, 1.8, 2.5 and 3.3 V is required of this release, and the
+calibrated input buffer of the paper is not built.
+
+7 Clamping bias
+===============
+
+The plan kept esvio_clamp_bias for the calibrated input buffer of a later
+release, so with amendment 6 Vbias has no consumer in modes up to 3.3 V
+(review C14). The clamping bias is part of the ported architecture that the
+library was asked for, so the cell stays in this release with Vbias on a
+test pin of the demonstrator. Its DC bench limits its supply current to
+1 uA at every corner and both temperature ends, so that it takes at most a
+third of the 10 uW static power budget.

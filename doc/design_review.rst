@@ -185,3 +185,121 @@ case stands in ``signoff/pending``.
      - Pass NMOS gated from VDD, level-down sized for 1.104 V, 1.2 V receive
        in this release (amendments, section 6).
      - Not built yet: row ``plan:row:receive_1v2``.
+
+3 Review of the plan changes
+============================
+
+The changes of ``doc/amendments.rst`` (sections 2 to 7) were reviewed by a
+reader who saw only the requirements and the changes. The reviewer ran small
+DC cases of one to four hv devices with the kit's models (kept in
+``studies/design_review``) and reasoned the rest. Device sizes in those runs
+are assumptions, because the cells are not drawn. Each finding changed the
+amendment it names. The table gives each finding and its coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - VDD on, VDDIO off, PAD held at 1.2 to 3.3 V: a pass NMOS gated from
+       VDD feeds the VDDIO island, and the keeper's drain junction draws 27
+       to 94 µA from PAD and back-powers VDDIO (run e4).
+     - serious
+     - Pass gate at VDD only while VDDIO is present (amendments, section 6).
+     - Not built yet: row ``plan:case:vddio_off_pad_high``.
+   * - C2
+     - VDDL sagging to about 0.6 V releases a hold set near an hv threshold
+       while the level-up pairs already stop switching below 0.92 to 0.96 V
+       (run e2), so OEH keeps driving after OE falls.
+     - moderate
+     - Hold released by a replica pair with less margin (section 2).
+     - Not built yet: row ``plan:case:vddl_absent``.
+   * - C3
+     - A VDD-supplied detector with VDDL on a gate draws 0.97 to 1.60 µA
+       (run e6), a third to a half of the static power budget.
+     - moderate
+     - 0.3 µA limit at ff, −40 °C, one detector per port (section 2).
+     - Not built yet: static power row ``plan:row:static_power``.
+   * - C4
+     - The VDDL-absent rule names every corner but its row applies only
+       VDDL = 0 V at the predriver's two corners, with no trip bench and no
+       VDD ramp.
+     - moderate
+     - Rows at five process corners and both ends, VDD ramp, VDDL sweep
+       (section 2).
+     - Not built yet: row ``plan:case:vddl_absent``.
+   * - C5
+     - The VDDIO-first row leaves out the 1.2 V mode at slow, where the
+       detector and the holder have about 0.32 V of overdrive (estimate from
+       run e1).
+     - moderate
+     - Every lower mode at nominal and ±8%, with the real VL (section 3).
+     - Not built yet: row ``plan:case:vddio_first``.
+   * - C6
+     - VDDIO on, VDD off, PAD at VDDIO: a well switch to VDD leaves Vnwell2
+       at 0.50 to 0.76 V and PM202's drain draws up to 5.8 µA (run e7).
+     - moderate
+     - Wells follow the highest of VDD, VDDIO and PAD (section 4).
+     - Not built yet: row ``plan:case:vddio_first`` with PAD at VDDIO.
+   * - C7
+     - VDD ramping with VDDIO on: between VL switching and UP gaining control
+       Q is held only by a subthreshold device.
+     - minor
+     - UP and its complement defined below an hv threshold; ramp row
+       (sections 2 and 3).
+     - Not built yet: row ``plan:case:vddio_first``.
+   * - C8
+     - The holder adds a VL port to esvio_level_converter, which the change
+       did not say.
+     - minor
+     - Port and views listed (section 3).
+     - Not built yet: lvs of esvio_level_converter.
+   * - C9
+     - A well switch keyed to "driving 1" closes at each rising edge, so the
+       injection returns on every edge.
+     - moderate
+     - Vnwell2 at VDDIO for the whole transmit state (section 4).
+     - Not built yet: row ``plan:case:nwell2_forward_bias``.
+   * - C10
+     - "Any device, any time of an edge" also covers a PAD driven above
+       VDDIO, where the floating well is forward biased by design.
+     - minor
+     - Rule applies to the CI switching transients; injection runs carry a
+       current limit (section 4).
+     - Not built yet: ``plan:study:overstress``.
+   * - C11
+     - The PM202-bulk fault's margin ranges from 9.2 times at ff, 125 °C to
+       1.3e6 at ss, −40 °C, and the 2.1 V figure holds only at typ (run e3).
+     - minor
+     - Figures corrected; pull-up stack sized for the 22% loss (section 4).
+     - Not built yet: ``plan:fault:pm202_bulk_to_vdd``.
+   * - C12
+     - "Switch fully" has no rate, so a DC bench passes a pair that is too
+       slow; the needed width ratio is 8.36 at sf, 125 °C (run e2).
+     - moderate
+     - 40 MHz transient, settled window, lv at ss (section 5).
+     - Not built yet: row ``plan:case:sf_level_up``.
+   * - C13
+     - 1.2 V receive becomes a release requirement with no receive row.
+     - moderate
+     - Receive rows per mode (section 6).
+     - Not built yet: row ``plan:row:receive_1v2``.
+   * - C14
+     - With no calibrated buffer, Vbias has no consumer but still draws
+       static power.
+     - minor
+     - Kept as part of the ported architecture, with a 1 µA limit
+       (section 7).
+     - Not built yet: ``plan:cell:esvio_clamp_bias``.
+   * - C15
+     - A lone esvio_fill_1 breaks NW.a.
+     - minor
+     - None needed and no rule is waived: a filler always stands between
+       other cells, and signoff's drc lays each filler between the smallest
+       gated cells.
+     - ``signoff run signoff/esvio.toml``, drc and abutment of esvio_fill_1.

@@ -14,8 +14,40 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = {"lef": "lef", "cdl": "cdl", "verilog": "verilog"}
 
 
+TIMING_LIBERTY = "liberty/esvio_typ.lib"
+
+
+def cell_area(name: str, spec: template.Template | None = None) -> float:
+    """Area of a cell's outline in um2, from its generator's sites and the row height."""
+    spec = spec or template.load()
+    return round(generator(name).SITES * spec.site * spec.height, 6)
+
+
+def verilog_delays(liberty_path: Path) -> tuple:
+    """(parsed library or None, the sentence that names where delays come from)."""
+    if not liberty_path.is_file():
+        return None, ""
+    from .char import liberty
+    from .char.run import settings
+    pick = settings()["pick"]
+    library = liberty.read(liberty_path)
+    return library, (f"{liberty_path.name}, cell_rise and cell_fall at slew index {pick['verilog_slew']} "
+                     f"and load index {pick['verilog_load']}")
+
+
+def verilog_text(name: str, library, source: str) -> str:
+    circuit = netlist.read(ROOT / "cells" / f"{name}.spice")
+    delays = None
+    if library is not None and circuit.devices:
+        from .char.run import settings
+        pick = settings()["pick"]
+        delays = views.specify_delays(library, name, pick["verilog_slew"], pick["verilog_load"])
+    return views.verilog(circuit, delays, source)
+
+
 def core_views(spec: template.Template) -> dict:
     """Every view of every core cell, in memory: {relative path: text or layout}."""
+    library, source = verilog_delays(ROOT / TIMING_LIBERTY)
     layout = db.Layout()
     layout.dbu = views.DBU
     files = {"lef/esvio_site.lef": views.site_lef(spec)}
@@ -29,7 +61,7 @@ def core_views(spec: template.Template) -> dict:
             raise netlist.NetlistError(f"cells/{name}.spice holds {circuit.name}")
         files[f"lef/{name}.lef"] = views.lef(drawing, circuit, module.CLASS)
         files[f"cdl/{name}.cdl"] = views.cdl(circuit)
-        files[f"verilog/{name}.v"] = views.verilog(circuit)
+        files[f"verilog/{name}.v"] = verilog_text(name, library, source)
     return {"layout": layout, "files": files}
 
 

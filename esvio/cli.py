@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import os
 import shutil
 import subprocess
 import sys
@@ -27,6 +28,12 @@ def build(args) -> int:
     return 0
 
 
+def char(args) -> int:
+    from .char.run import main as characterise
+    names = [name for name in args.corners.split(",") if name]
+    return characterise(names, ROOT / args.config, args.jobs or os.cpu_count() or 1, args.update)
+
+
 def check(args) -> int:
     signoff = shutil.which("signoff")
     if signoff is None:
@@ -45,6 +52,13 @@ def main(argv=None) -> int:
     making.add_argument("--template", help="another template file, for tests")
     making.add_argument("--out", default=str(ROOT / "build"), help="folder for the built views")
     making.set_defaults(run=build)
+
+    measuring = commands.add_parser("char", help="characterise the cells into Liberty, from signoff extract")
+    measuring.add_argument("--corners", default="typ,slow")
+    measuring.add_argument("--config", default="signoff/esvio.toml")
+    measuring.add_argument("--jobs", type=int, default=0, help="ngspice processes at once (default: one per core)")
+    measuring.add_argument("--update", action="store_true", help="also rewrite the committed Liberty and Verilog")
+    measuring.set_defaults(run=char)
 
     checking = commands.add_parser("check", help="one signoff check, its output and exit code unchanged")
     checking.add_argument("check", choices=["drc", "lvs"])

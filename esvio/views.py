@@ -42,19 +42,39 @@ def cdl(circuit: Subcircuit) -> str:
 
 # Verilog
 
-def verilog(circuit: Subcircuit) -> str:
-    function = logic.evaluate(circuit)
+def verilog(circuit: Subcircuit, delays: dict | None = None, source: str = "") -> str:
+    """Function from the schematic; delays {(input, output): (rise ns, fall ns)} from Liberty."""
+    function = logic.evaluate(circuit) if circuit.devices else logic.Function([], [], {(): {}})
     ports = function.inputs + function.outputs
-    lines = [banner("//", f"{circuit.name}.v", "esvio build (esvio/views.py)").rstrip(),
-             "`timescale 1ns/10ps",
-             "`celldefine",
-             f"module {circuit.name} ({', '.join(ports)});"]
+    lines = [banner("//", f"{circuit.name}.v", "esvio build (esvio/views.py)").rstrip()]
+    if delays:
+        lines.append(f"// Delays: {source}.")
+    lines += ["`timescale 1ns/1ps", "`celldefine", f"module {circuit.name} ({', '.join(ports)});"]
     lines += [f"  input {p};" for p in function.inputs]
     lines += [f"  output {p};" for p in function.outputs]
     for output in function.outputs:
         lines.append(f"  assign {output} = {logic.expression(function, output)};")
+    if delays:
+        lines.append("  specify")
+        for (pin, output), (rise, fall) in sorted(delays.items()):
+            lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
+        lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
+
+
+def specify_delays(library, cell: str, slew_index: int, load_index: int) -> dict:
+    """{(related, pin): (cell_rise, cell_fall)} at one table entry of a parsed Liberty."""
+    from .char.liberty import cell_group, table_value
+    group = cell_group(library, cell)
+    found = {}
+    for pin in group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            found[related, str(pin.args[0]).strip('"')] = (
+                table_value(timing, "cell_rise", slew_index, load_index),
+                table_value(timing, "cell_fall", slew_index, load_index))
+    return found
 
 
 # LEF

@@ -1,0 +1,83 @@
+# ---------------------------------------------------------------------------
+# plan.py  arcs, table points and rest states of a cell
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from itertools import product
+
+from ..logic import Function
+from .sim import Point
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    pin: str
+    sense: str                  # positive_unate, negative_unate or non_unate
+    sides: tuple                # side vectors (dict items) that let related switch pin
+
+
+def arcs(function: Function) -> list:
+    found = []
+    for output in function.outputs:
+        for index, related in enumerate(function.inputs):
+            sides, senses = [], set()
+            others = [name for name in function.inputs if name != related]
+            for side in product((0, 1), repeat=len(others)):
+                levels = dict(zip(others, side))
+                low = function.table[_vector(function, levels | {related: 0})][output]
+                high = function.table[_vector(function, levels | {related: 1})][output]
+                if low is None or high is None or low == high:
+                    continue
+                sides.append(tuple(sorted(levels.items())))
+                senses.add("positive_unate" if high == 1 else "negative_unate")
+            if sides:
+                sense = senses.pop() if len(senses) == 1 else "non_unate"
+                found.append(Arc(related, output, sense, tuple(sides)))
+    return found
+
+
+def _vector(function, levels):
+    return tuple(levels[name] for name in function.inputs)
+
+
+def output_edge(function: Function, arc: Arc, side: tuple, input_rising: bool) -> bool:
+    """Whether the output rises when related makes the given edge with this side vector."""
+    levels = dict(side) | {arc.related: 1 if input_rising else 0}
+    return function.table[_vector(function, levels)][arc.pin] == 1
+
+
+def timing_points(function: Function, settings: dict) -> list:
+    """(arc, side, input_rising, slew index, load index, Point) for every table entry."""
+    grid, run = settings["grid"], settings["run"]
+    slew_share = settings["thresholds"]["slew_high"] - settings["thresholds"]["slew_low"]
+    planned = []
+    for arc in arcs(function):
+        for side, rising in product(arc.sides, (True, False)):
+            for (si, slew_ns), (li, load_pf) in product(enumerate(grid["slews_ns"]), enumerate(grid["loads_pf"])):
+                slew, load = slew_ns * 1e-9, load_pf * 1e-12
+                ramp = slew / slew_share
+                start = run["lead_ns"] * 1e-9
+                stop = start + ramp + (run["settle_ns"] + run["settle_ns_per_pf"] * load_pf) * 1e-9
+                levels = dict(side) | {arc.related: 0 if rising else 1}
+                bits = "".join(str(v) for _, v in side)
+                name = f"{arc.related}_{arc.pin}_{'r' if rising else 'f'}{bits}_{si}{li}".lower()
+                loads = {out: (load if out == arc.pin else grid["loads_pf"][0] * 1e-12) for out in function.outputs}
+                point = Point(name, levels, arc.related, slew, loads, ramp, start, stop)
+                planned.append((arc, side, rising, si, li, point))
+    return planned
+
+
+def rest_points(function: Function, settings: dict) -> list:
+    """(input vector, Point) for every input state, for leakage at the operating point."""
+    small = settings["grid"]["loads_pf"][0] * 1e-12
+    planned = []
+    for vector in product((0, 1), repeat=len(function.inputs)):
+        levels = dict(zip(function.inputs, vector))
+        name = "rest_" + ("".join(map(str, vector)) or "all")
+        planned.append((vector, Point(name, levels, None, 0.0, {out: small for out in function.outputs})))
+    return planned
+
+
+def when(function: Function, vector: tuple) -> str:
+    return "&".join(name if bit else f"!{name}" for name, bit in zip(function.inputs, vector))

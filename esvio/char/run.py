@@ -1,0 +1,268 @@
+# ---------------------------------------------------------------------------
+# run.py  esvio char: extract, simulate, measure, write Liberty
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .. import logic, netlist
+from ..build import ROOT
+from . import liberty, measure, plan
+from .corners import Corner, configuration, corners
+from .sim import Cell, run_batch
+
+SETTINGS = ROOT / "spec" / "char.toml"
+GENERATOR = "esvio char (esvio/char)"
+SUPPLY_TYPES = {"VDD": "primary_power", "VDDIO": "primary_power", "VDDL": "primary_power", "VSS": "primary_ground"}
+NO_LOGIC = ("esvio_tap", "esvio_fill_1", "esvio_fill_2", "esvio_fill_4")
+
+
+class CharError(RuntimeError):
+    pass
+
+
+def settings(path: Path = SETTINGS) -> dict:
+    if not path.is_file():
+        raise CharError(f"{path} does not exist")
+    data = tomllib.loads(path.read_text())
+    for section, keys in (("grid", ("slews_ns", "loads_pf")), ("thresholds", ("delay", "slew_low", "slew_high")),
+                          ("run", ("lead_ns", "settle_ns", "settle_ns_per_pf", "settle_share", "max_step_ps",
+                                   "points_per_batch", "options")),
+                          ("pick", ("capacitance_slew", "capacitance_load", "verilog_slew", "verilog_load"))):
+        for key in keys:
+            if key not in data.get(section, {}):
+                raise CharError(f"{path}: missing {section}.{key}")
+    return data
+
+
+# Extraction
+
+def extract(config: Path, cells: list, out: Path) -> dict:
+    """Run signoff extract; {cell: extracted netlist path}. Each must exist and hold its subcircuit."""
+    signoff = shutil.which("signoff")
+    if signoff is None:
+        raise CharError("the signoff command is not on PATH")
+    done = subprocess.run([signoff, "extract", str(config), *cells], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CharError(f"signoff extract failed ({done.returncode}): {done.stdout[-800:]}{done.stderr[-800:]}")
+    return {cell: checked_netlist(out / f"{cell}.spice", cell) for cell in cells}
+
+
+def checked_netlist(path: Path, cell: str) -> Path:
+    if not path.is_file():
+        raise CharError(f"no extracted netlist {path}")
+    text = path.read_text(errors="replace")
+    head = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    if not head or not re.search(rf"^\.ends\b", text[head.end():], re.M | re.I):
+        raise CharError(f"{path} holds no complete subcircuit {cell}")
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if stripped and not re.match(r"(?i)^([*+.xmcr]|$)", stripped):
+            raise CharError(f"{path}:{number}: cannot read '{stripped[:60]}'")
+    return path
+
+
+# Planning and running
+
+def batches(points: list, size: int) -> list:
+    return [points[start:start + size] for start in range(0, len(points), size)]
+
+
+def characterise(config: Path, corner_names: list, jobs: int, out: Path, update: bool = False,
+                 progress=print) -> dict:
+    spec = settings()
+    found = configuration(config)
+    chosen = corners(config, corner_names)
+    names = found["cells"]
+    nets = extract(config, names, ROOT / "build" / "extracted")
+
+    cells, functions = {}, {}
+    for name in names:
+        schematic = netlist.read(ROOT / "cells" / f"{name}.spice")
+        function = logic.evaluate(schematic) if schematic.devices else logic.Function([], [], {(): {}})
+        supplies = [p for p in schematic.ports if p in SUPPLY_TYPES]
+        ports = _ports(nets[name], name)
+        if ports != schematic.ports:
+            raise CharError(f"{nets[name]} has ports {ports}, the schematic {schematic.ports}")
+        cells[name] = Cell(name, ports, function.inputs, function.outputs, supplies, nets[name])
+        functions[name] = function
+
+    # work list
+    work = []
+    planned = {}
+    for corner in chosen:
+        for name in names:
+            timing = plan.timing_points(functions[name], spec)
+            rests = plan.rest_points(functions[name], spec) if cells[name].supplies else []
+            planned[name, corner.name] = (timing, rests)
+            points = [entry[-1] for entry in timing] + [entry[-1] for entry in rests]
+            for index, batch in enumerate(batches(points, spec["run"]["points_per_batch"])):
+                folder = out / "runs" / corner.name / name / f"batch{index:03d}"
+                work.append((name, corner, batch, folder))
+
+    # runs, by count over the cores
+    waves, left = {}, {}
+    for name, corner, _, _ in work:
+        left[name, corner.name] = left.get((name, corner.name), 0) + 1
+    options, step = spec["run"]["options"], spec["run"]["max_step_ps"] * 1e-12
+
+    def one(item):
+        name, corner, batch, folder = item
+        return name, corner, run_batch(cells[name], corner, batch, folder, options, step)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for name, corner, result in pool.map(one, work):
+            waves.update({(name, corner.name, key): value for key, value in result.items()})
+            left[name, corner.name] -= 1
+            if left[name, corner.name] == 0:
+                count = sum(len(entries) for entries in planned[name, corner.name])
+                progress(f"esvio char: {name} at {corner.name}: {count} runs done")
+
+    libraries = {}
+    for corner in chosen:
+        library = liberty.Library(
+            f"esvio_{corner.name}", corner.name, corner.process, corner.vdd, corner.temp,
+            {port: corner.supply(port) for port in _supply_names(cells)},
+            spec["grid"]["slews_ns"], spec["grid"]["loads_pf"], spec["thresholds"])
+        for name in names:
+            timing, rests = planned[name, corner.name]
+            library.cells.append(assemble(cells[name], functions[name], corner, spec, timing, rests,
+                                          lambda key, n=name, c=corner.name: waves[n, c, key]))
+        libraries[corner.name] = library
+    return libraries
+
+
+def _ports(path: Path, cell: str) -> list:
+    text = path.read_text(errors="replace")
+    head = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    return head.group(1).split()
+
+
+def _supply_names(cells) -> list:
+    names = []
+    for cell in cells.values():
+        names += [p for p in cell.supplies if p not in names]
+    return sorted(names, key=lambda p: (p == "VSS", p))
+
+
+# Measurement into Liberty data
+
+def assemble(cell: Cell, function, corner: Corner, spec: dict, timing: list, rests: list, waves_of) -> liberty.CellData:
+    from ..build import cell_area
+    thresholds = measure.Thresholds(**spec["thresholds"])
+    vdd = corner.vdd
+    data = liberty.CellData(cell.name, cell_area(cell.name),
+                            [(p, p, SUPPLY_TYPES[p]) for p in cell.supplies], dont_use=cell.name in NO_LOGIC)
+
+    # leakage
+    leak = {}
+    for vector, point in rests:
+        w = waves_of(point.name)
+        watts = sum(-corner.supply(p) * w[f"i(v{p.lower()})"][-1] for p in cell.supplies)
+        leak[vector] = watts
+    if leak:
+        data.cell_leakage = float(np.mean(list(leak.values()))) * 1e9
+        if function.inputs:
+            data.leakage = [(plan.when(function, vector), watts * 1e9) for vector, watts in leak.items()]
+
+    # timing and energy
+    shape = (len(spec["grid"]["slews_ns"]), len(spec["grid"]["loads_pf"]))
+    results = {}
+    charges = {}
+    for arc, side, rising, si, li, point in timing:
+        w = waves_of(point.name)
+        out_rising = plan.output_edge(function, arc, side, rising)
+        edge = measure.edge_timing(w, f"v({arc.related.lower()})", f"v({arc.pin.lower()})", rising, out_rising,
+                                   (0.0, vdd), thresholds, spec["run"]["settle_share"])
+        supplied = sum(measure.charge(w, f"i(v{p.lower()})") * corner.supply(p) for p in cell.supplies)
+        rest_level = leak.get(_after(function, dict(side) | {arc.related: 1 if rising else 0}), 0.0)
+        energy = supplied - rest_level * (w.time[-1] - w.time[0])
+        if out_rising:
+            energy -= point.loads[arc.pin] * vdd ** 2
+        key = (arc, "rise" if out_rising else "fall", si, li)
+        results.setdefault(key, {})[side] = (edge["delay"], edge["slew"], energy)
+        if si == spec["pick"]["capacitance_slew"] and li == spec["pick"]["capacitance_load"]:
+            pin_charge = measure.charge(w, f"i(v{arc.related.lower()})")
+            charges.setdefault(arc.related, {}).setdefault("rise" if rising else "fall", []).append(abs(pin_charge) / vdd)
+
+    for pin in function.inputs:
+        found = charges.get(pin)
+        if not found or "rise" not in found or "fall" not in found:
+            raise CharError(f"{cell.name}: no run moved input {pin} both ways, so its capacitance is unknown")
+        rise, fall = max(found["rise"]) * 1e12, max(found["fall"]) * 1e12
+        data.inputs[pin] = liberty.InputPin(rise, fall, measure.worst({"rise": rise, "fall": fall})[1])
+
+    for output in function.outputs:
+        pin = liberty.OutputPin(_liberty_function(function, output), spec["grid"]["loads_pf"][-1])
+        for arc in plan.arcs(function):
+            if arc.pin != output:
+                continue
+            tables = {}
+            for edge in ("rise", "fall"):
+                delay, slew, energy = (np.zeros(shape) for _ in range(3))
+                for si in range(shape[0]):
+                    for li in range(shape[1]):
+                        sides = results[arc, edge, si, li]
+                        slowest = measure.worst({s: v[0] for s, v in sides.items()})[0]
+                        delay[si, li], slew[si, li], energy[si, li] = sides[slowest]
+                tables[edge] = (delay * 1e9, slew * 1e9, energy * 1e12)
+            pin.timing.append(liberty.Timing(
+                arc.related, arc.sense,
+                liberty.Table(tables["rise"][0]), liberty.Table(tables["rise"][1]),
+                liberty.Table(tables["fall"][0]), liberty.Table(tables["fall"][1]),
+                liberty.Table(tables["rise"][2]), liberty.Table(tables["fall"][2])))
+        data.outputs[output] = pin
+    return data
+
+
+def _after(function, levels):
+    return tuple(levels[name] for name in function.inputs)
+
+
+def _liberty_function(function, output) -> str:
+    constant = function.constant(output)
+    if constant is not None:
+        return str(constant)
+    return logic.expression(function, output).replace("~", "!").replace("1'b", "")
+
+
+# Command
+
+def main(corner_names: list, config: Path, jobs: int, update: bool) -> int:
+    out = ROOT / "build" / "char"
+    try:
+        libraries = characterise(config, corner_names, jobs, out)
+        texts = {name: liberty.write(library, GENERATOR) for name, library in libraries.items()}
+    except (CharError, measure.MeasureError, netlist.NetlistError, logic.LogicError, ValueError, RuntimeError) as error:
+        print(f"esvio char: {error}", file=sys.stderr)
+        return 1
+    built = ROOT / "build" / "liberty"
+    built.mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        (built / f"esvio_{name}.lib").write_text(text)
+        if update:
+            (ROOT / "liberty").mkdir(exist_ok=True)
+            (ROOT / "liberty" / f"esvio_{name}.lib").write_text(text)
+    print(f"esvio char: wrote {', '.join(f'build/liberty/esvio_{n}.lib' for n in texts)}")
+
+    # Verilog delays from the typical Liberty just written
+    typical = built / "esvio_typ.lib"
+    if typical.is_file():
+        from ..build import verilog_delays, verilog_text
+        parsed, source = verilog_delays(typical)
+        for name in configuration(config)["cells"]:
+            text = verilog_text(name, parsed, source)
+            (ROOT / "build" / "verilog").mkdir(parents=True, exist_ok=True)
+            (ROOT / "build" / "verilog" / f"{name}.v").write_text(text)
+            if update:
+                (ROOT / "verilog" / f"{name}.v").write_text(text)
+        print("esvio char: wrote build/verilog with delays from build/liberty/esvio_typ.lib")
+    return 0

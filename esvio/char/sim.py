@@ -1,0 +1,127 @@
+# ---------------------------------------------------------------------------
+# sim.py  batched ngspice runs of characterisation points
+# ---------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit
+from .corners import Corner
+from .measure import MeasureError, read_operating_point, read_wrdata
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Point:
+    """One transient run of a cell: inputs held or moved, outputs loaded."""
+    name: str
+    levels: dict                 # input -> 0 or 1 before the edge
+    moved: str | None = None     # the input that switches, if any
+    slew: float = 0.0            # s, between the slew thresholds
+    loads: dict = field(default_factory=dict)   # output -> F
+    ramp: float = 0.0            # s, rail to rail
+    start: float = 0.0           # s, start of the ramp
+    stop: float = 0.0            # s, end of the run
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    inputs: list
+    outputs: list
+    supplies: list
+    netlist: Path
+
+
+def node(port: str) -> str:
+    return port.lower()
+
+
+def spiceinit() -> str:
+    folder = kit.path("libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in sorted(folder.glob("*.osdi"))]
+    return "\n".join(lines) + "\n"
+
+
+def pwl(points) -> str:
+    return " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points)
+
+
+def source_points(point: Point, pin: str, low: float, high: float) -> list:
+    level = point.levels[pin]
+    first = high if level else low
+    if pin != point.moved:
+        return [(0, first), (1, first)]
+    last = low if level else high
+    return [(0, first), (point.start, first), (point.start + point.ramp, last), (point.start + point.ramp + 1, last)]
+
+
+def deck(cell: Cell, corner: Corner, points: list, options: str, max_step: float) -> str:
+    rails = {port: corner.supply(port) for port in cell.supplies}
+    high = corner.vdd
+    lines = [f"* esvio char {cell.name} {corner.name}, {len(points)} points", *corner.models(),
+             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
+             f'.include "{cell.netlist.resolve()}"',
+             f"xdut {' '.join(node(p) for p in cell.ports)} {cell.name}"]
+    lines += [f"v{node(p)} {node(p)} 0 {volts:.9g}" for p, volts in rails.items()]
+    first = points[0]
+    for pin in cell.inputs:
+        lines.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl(source_points(first, pin, 0.0, high))})")
+    for pin in cell.outputs:
+        lines.append(f"c{node(pin)} {node(pin)} 0 1f")
+    lines += [f".option {options}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    probes = " ".join([*(f"v({node(p)})" for p in cell.inputs + cell.outputs),
+                       *(f"i(v{node(p)})" for p in cell.supplies + cell.inputs)])
+    for point in points:
+        for pin in cell.inputs:
+            lines.append(f"alter @v{node(pin)}[pwl] = [ {pwl(source_points(point, pin, 0.0, high))} ]")
+        for pin in cell.outputs:
+            lines.append(f"alter c{node(pin)} = {point.loads.get(pin, 1e-15):.9g}")
+        if point.moved is None:
+            lines += ["op", f"wrdata {point.name}.txt {probes}", "destroy all"]
+            continue
+        step = min(max_step, point.stop / 1000)
+        lines += [f"tran {step / 10:.6g} {point.stop:.12g} 0 {step:.6g}",
+                  f"wrdata {point.name}.txt {probes}", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def columns(cell: Cell) -> list:
+    return [*(f"v({node(p)})" for p in cell.inputs + cell.outputs), *(f"i(v{node(p)})" for p in cell.supplies + cell.inputs)]
+
+
+def run_batch(cell: Cell, corner: Corner, points: list, folder: Path, options: str, max_step: float) -> dict:
+    """Run one ngspice process on the points; {point name: Waves}."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "batch.sp").write_text(deck(cell, corner, points, options, max_step))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "batch.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice stopped with code {done.returncode}; see {folder / 'ngspice.log'}")
+    found = {}
+    for point in points:
+        reader = read_operating_point if point.moved is None else read_wrdata
+        try:
+            waves = reader(folder / f"{point.name}.txt", columns(cell))
+        except MeasureError as error:
+            raise SimulationError(f"{cell.name} {corner.name}: {error}; see {folder / 'ngspice.log'}") from None
+        if point.moved is not None and waves.time[-1] < point.stop * 0.9999:
+            raise SimulationError(f"{cell.name} {corner.name}: run {point.name} stopped at "
+                                  f"{waves.time[-1] * 1e9:.4g} ns of {point.stop * 1e9:.4g} ns")
+        found[point.name] = waves
+    return found
