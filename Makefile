@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: core test signoff views clean
+.PHONY: core char test signoff check views clean
 
 # Virtual environment
 
@@ -23,13 +23,22 @@ core: $(VENV)/done
 
 views: $(VENV)/done
 	$(BIN)/esvio build core --update
+	$(BIN)/esvio char --corners typ,slow --update
+
+# Characterisation
+
+char: core
+	$(BIN)/esvio char --corners typ,slow
 
 # Tests and sign-off
 
 test: core
 	$(BIN)/pytest -q
 
-signoff: core
+signoff: char
+	$(MAKE) --no-print-directory check
+
+check:
 	signoff run signoff/esvio.toml
 	@echo "Pending (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'

@@ -35,7 +35,7 @@ def settings(path: Path = SETTINGS) -> dict:
     data = tomllib.loads(path.read_text())
     for section, keys in (("grid", ("slews_ns", "loads_pf")), ("thresholds", ("delay", "slew_low", "slew_high")),
                           ("run", ("lead_ns", "settle_ns", "settle_ns_per_pf", "settle_share", "max_step_ps",
-                                   "points_per_batch", "options")),
+                                   "points_per_batch", "options", "current_floor_a")),
                           ("pick", ("capacitance_slew", "capacitance_load", "verilog_slew", "verilog_load"))):
         for key in keys:
             if key not in data.get(section, {}):
@@ -166,7 +166,9 @@ def assemble(cell: Cell, function, corner: Corner, spec: dict, timing: list, res
     leak = {}
     for vector, point in rests:
         w = waves_of(point.name)
-        watts = sum(-corner.supply(p) * w[f"i(v{p.lower()})"][-1] for p in cell.supplies)
+        floor = spec["run"]["current_floor_a"]
+        watts = sum(-corner.supply(p) * amperes for p in cell.supplies
+                    if abs(amperes := w[f"i(v{p.lower()})"][-1]) >= floor)
         leak[vector] = watts
     if leak:
         data.cell_leakage = float(np.mean(list(leak.values()))) * 1e9
