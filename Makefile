@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: core char test signoff check views clean
+.PHONY: core char test signoff check views block clean
 
 # Virtual environment
 
@@ -29,6 +29,15 @@ views: $(VENV)/done
 
 char: core
 	$(BIN)/esvio char --corners typ,slow
+
+# Demonstrator block
+
+FLOW_MAKE = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	WORK_HOME=$(CURDIR)/build/block NUM_CORES=$(shell nproc)
+
+block: core
+	$(BIN)/python -c 'from esvio.block import write_platform; write_platform()'
+	$(FLOW_MAKE)
 
 # Tests and sign-off
 

@@ -38,11 +38,16 @@ def verilog_delays(liberty_path: Path) -> tuple:
 def verilog_text(name: str, library, source: str) -> str:
     circuit = netlist.read(ROOT / "cells" / f"{name}.spice")
     delays = None
-    if library is not None and circuit.devices:
+    if library is not None and circuit.devices and _has_cell(library, name):
         from .char.run import settings
         pick = settings()["pick"]
         delays = views.specify_delays(library, name, pick["verilog_slew"], pick["verilog_load"])
     return views.verilog(circuit, delays, source)
+
+
+def _has_cell(library, name: str) -> bool:
+    """A cell drawn since the last characterisation has no delays yet; esvio char adds them."""
+    return any(str(group.args[0]).strip('"') == name for group in library.get_groups("cell"))
 
 
 def core_views(spec: template.Template) -> dict:

@@ -12,6 +12,7 @@ CORE = (
     "esvio_tiehi",
     "esvio_tielo",
     "esvio_inv_1",
+    "esvio_buf_1",
 )
 
 

@@ -1,0 +1,32 @@
+// ---------------------------------------------------------------------------
+// esvio_port4.v  4-bit port, first structural version
+// ---------------------------------------------------------------------------
+
+// The data path holds the row cells drawn so far: one hv inverter per bit
+// from the core's data to the slice's UP, and ties for the controls that have
+// no driver yet. Later cells replace the ties and extend the data path.
+
+module esvio_port4 (
+  input  [3:0] dout,
+  output [3:0] up,
+  output       oe_high,
+  output       test_low
+);
+
+  // data path
+  esvio_inv_1 u_inv0 (.A(dout[0]), .Y(up[0]));
+  esvio_inv_1 u_inv1 (.A(dout[1]), .Y(up[1]));
+  esvio_inv_1 u_inv2 (.A(dout[2]), .Y(up[2]));
+  esvio_inv_1 u_inv3 (.A(dout[3]), .Y(up[3]));
+
+  // controls
+  esvio_tiehi u_tiehi (.HI(oe_high));
+  esvio_tielo u_tielo (.LO(test_low));
+
+  // row cells without pins
+  esvio_tap    u_tap ();
+  esvio_fill_1 u_fill_1 ();
+  esvio_fill_2 u_fill_2 ();
+  esvio_fill_4 u_fill_4 ();
+
+endmodule
