@@ -38,6 +38,7 @@ FLOW_MAKE = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/confi
 block: core
 	$(BIN)/python -c 'from esvio.block import write_platform; write_platform()'
 	$(FLOW_MAKE)
+	$(BIN)/esvio check grid block
 
 # Tests and sign-off
 

@@ -25,15 +25,8 @@ export CORE_AREA = 5.76 8.40 51.84 42.00
 export PLACE_DENSITY = 0.30
 
 # Flow
-# The library has no buffer, so ports are not buffered and no repair
-# inserts one.
+# The port's pins are the slices' and the core's, so they are not buffered.
 
 export DONT_BUFFER_PORTS       = 1
-export REMOVE_ABC_BUFFERS      = 1
-export SKIP_CTS_REPAIR_TIMING  = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_LAST_GASP          = 1
-export GPL_TIMING_DRIVEN       = 0
-export TNS_END_PERCENT         = 0
+export PRE_FLOORPLAN_TCL       = $(ESVIO_ROOT)/block/keep.tcl
 export OR_SEED                 = 42
-export SKIP_REPORT_METRICS     = 1

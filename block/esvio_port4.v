@@ -3,12 +3,15 @@
 // ---------------------------------------------------------------------------
 
 // The data path holds the row cells drawn so far: one hv inverter per bit
-// from the core's data to the slice's UP, and ties for the controls that have
-// no driver yet. Later cells replace the ties and extend the data path.
+// from the core's data to the slice's UP, a buffer for the output enable, and
+// ties for the controls that have no driver yet. Later cells replace the ties
+// and extend the data path.
 
 module esvio_port4 (
   input  [3:0] dout,
+  input        oe,
   output [3:0] up,
+  output       oeh,
   output       oe_high,
   output       test_low
 );
@@ -20,6 +23,7 @@ module esvio_port4 (
   esvio_inv_1 u_inv3 (.A(dout[3]), .Y(up[3]));
 
   // controls
+  esvio_buf_1 u_buf_oe (.A(oe), .Y(oeh));
   esvio_tiehi u_tiehi (.HI(oe_high));
   esvio_tielo u_tielo (.LO(test_low));
 

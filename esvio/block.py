@@ -53,13 +53,13 @@ def tapcell(spec: template.Template) -> str:
             f"tapcell -distance {distance / 2:g} -tapcell_master esvio_tap\n")
 
 
-def stripe_offsets(spec: template.Template, net: str, shift: float = 0.0) -> list:
+def stripe_offsets(spec: template.Template, net: str) -> list:
     """Centres of a net's Metal3 stripes above the lowest row's bottom, in one 2-row period."""
-    return [round(centre + shift, 4) for centre in spec[f"metal3.{net.lower()}_offsets"]]
+    return [round(centre, 4) for centre in spec[f"metal3.{net.lower()}_offsets"]]
 
 
-def pdn(spec: template.Template, shift: float = 0.0) -> str:
-    """The block's power grid. shift moves the Metal3 stripes, for the grid check's own test only."""
+def pdn(spec: template.Template) -> str:
+    """The block's power grid."""
     rail = spec["rails.width"]
     period = 2 * spec.height
     lines = [
@@ -78,7 +78,7 @@ def pdn(spec: template.Template, shift: float = 0.0) -> str:
     lines.append("")
     lines.append("# VDDIO and VDDL on the cells' Metal3 pin tracks, both row orientations")
     for net in ("VDDIO", "VDDL"):
-        for offset in stripe_offsets(spec, net, shift):
+        for offset in stripe_offsets(spec, net):
             lines.append(f"add_pdn_stripe -grid {{grid}} -layer {{Metal3}} -width {{{spec['metal3.width']:g}}} "
                          f"-pitch {{{period:g}}} -offset {{{offset:g}}} -nets {{{net}}} -extend_to_boundary")
     lines += [
@@ -114,6 +114,7 @@ def config(spec: template.Template, lef: Path, liberty: Path, gds: Path) -> str:
         "export FILL_CELLS = esvio_fill_4 esvio_fill_2 esvio_fill_1",
         "export TIEHI_CELL_AND_PORT = esvio_tiehi HI",
         "export TIELO_CELL_AND_PORT = esvio_tielo LO",
+        "export MIN_BUF_CELL_AND_PORTS = esvio_buf_1 A Y",
         "export PLACE_SITE = esvio_site",
         "export IO_PLACER_V = Metal2",
         "export IO_PLACER_H = Metal5",

@@ -13,6 +13,7 @@ from . import kit, logic, netlist, template
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = {"core": "signoff/esvio.toml"}
+BLOCK_DEF = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "esvio_port4" / "base" / "6_final.def"
 
 
 def build(args) -> int:
@@ -34,7 +35,22 @@ def char(args) -> int:
     return characterise(names, ROOT / args.config, args.jobs or os.cpu_count() or 1, args.update)
 
 
+def grid(args) -> int:
+    from .block import GridError, check_grid
+    try:
+        faults = check_grid(Path(args.deff))
+    except (GridError, template.TemplateError, kit.KitError) as error:
+        print(f"esvio check grid: {error}", file=sys.stderr)
+        return 1
+    for fault in faults:
+        print(f"esvio check grid: {fault}")
+    print(f"esvio check grid: {len(faults)} faults in {args.deff}")
+    return 1 if faults else 0
+
+
 def check(args) -> int:
+    if args.check == "grid":
+        return grid(args)
     signoff = shutil.which("signoff")
     if signoff is None:
         print("esvio check: the signoff command is not on PATH", file=sys.stderr)
@@ -61,8 +77,9 @@ def main(argv=None) -> int:
     measuring.set_defaults(run=char)
 
     checking = commands.add_parser("check", help="one signoff check, its output and exit code unchanged")
-    checking.add_argument("check", choices=["drc", "lvs"])
-    checking.add_argument("what", choices=sorted(CONFIG))
+    checking.add_argument("check", choices=["drc", "lvs", "grid"])
+    checking.add_argument("what", choices=sorted(CONFIG) + ["block"])
+    checking.add_argument("--def", dest="deff", default=str(BLOCK_DEF), help="the block's DEF, for grid")
     checking.set_defaults(run=check)
 
     args = parser.parse_args(argv)

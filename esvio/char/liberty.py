@@ -115,9 +115,10 @@ def write(library: Library, generator: str) -> str:
                   f"  slew_lower_threshold_pct_{edge} : {low};", f"  slew_upper_threshold_pct_{edge} : {high};"]
     lines += ["  slew_derate_from_library : 1;",
               f"  default_max_transition : {_n(library.slews[-1])};"]
-    for kind, name in (("lu_table_template", TEMPLATE_DELAY), ("power_lut_template", TEMPLATE_ENERGY)):
+    for kind, name, first in (("lu_table_template", TEMPLATE_DELAY, "input_net_transition"),
+                              ("power_lut_template", TEMPLATE_ENERGY, "input_transition_time")):
         lines += [f"  {kind} ({name}) {{",
-                  "    variable_1 : input_net_transition;",
+                  f"    variable_1 : {first};",
                   "    variable_2 : total_output_net_capacitance;",
                   f'    index_1 ("{_row(library.slews)}");',
                   f'    index_2 ("{_row(library.loads)}");',
