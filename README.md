@@ -26,9 +26,11 @@ The tests run the project's unit tests on a fresh build:
     make test
 
 `make char` characterises the cells into Liberty (`esvio char --corners
-typ,slow`), and `make signoff` characterises and then runs the sign-off of the
-row cells on what was just built and prints the pending list. `.ci/run`
-installs, tests, characterises and signs off in that order.
+typ,slow`), `make block` places and routes the demonstrator esvio_port4 with
+OpenROAD-flow-scripts (`doc/block.rst`), and `make signoff` characterises and
+then runs the sign-off of the row cells on what was just built and prints the
+pending list. `.ci/run` installs, tests, characterises, builds the block and
+signs off in that order.
 
 ## 2 Cells
 
@@ -40,6 +42,7 @@ The table lists the cells built so far. Areas are from the drawn layouts.
 | esvio_fill_1, _2, _4 | fillers | 1, 2, 4 | 4.032, 8.064, 16.128 |
 | esvio_tiehi, esvio_tielo | hv tie-high, tie-low | 7 | 28.224 |
 | esvio_inv_1 | hv inverter | 7 | 28.224 |
+| esvio_buf_1 | hv buffer | 11 | 44.352 |
 
 Views: GDS in `build/gds/esvio_core.gds`; LEF, CDL and Verilog in `lef/`,
 `cdl/` and `verilog/`; Liberty per corner in `liberty/esvio_typ.lib` and
