@@ -21,14 +21,17 @@ $(VENV)/done: pyproject.toml
 core: $(VENV)/done
 	$(BIN)/esvio build core
 
+CONFIGS = signoff/esvio.toml signoff/esvio_io.toml
+
 views: $(VENV)/done
 	$(BIN)/esvio build core --update
-	$(BIN)/esvio char --corners typ,slow --update
+	for config in $(CONFIGS); do $(BIN)/esvio char --config $$config --update || exit 1; done
+	$(BIN)/esvio build core --update
 
-# Characterisation
+# Characterisation, every corner of each configuration
 
 char: core
-	$(BIN)/esvio char --corners typ,slow
+	for config in $(CONFIGS); do $(BIN)/esvio char --config $$config || exit 1; done
 
 # Demonstrator block
 
@@ -49,9 +52,8 @@ signoff: char
 	$(MAKE) --no-print-directory check
 
 check:
-	signoff run signoff/esvio.toml
-	@echo "Pending (signoff/pending):"
-	@grep -v '^#' signoff/pending | sed '/^$$/d'
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Pending (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'; exit $$status
 
 clean:
 	rm -rf build

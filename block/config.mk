@@ -18,10 +18,10 @@ export SYNTH_NETLIST_FILES = $(ESVIO_ROOT)/block/esvio_port4.v
 export SDC_FILE            = $(ESVIO_ROOT)/block/esvio_port4.sdc
 
 # Floorplan
-# Core origin on whole sites and rows, four rows of 96 sites.
+# Core origin on whole sites and rows, six rows of 120 sites.
 
-export DIE_AREA  = 0 0 57.60 50.40
-export CORE_AREA = 5.76 8.40 51.84 42.00
+export DIE_AREA  = 0 0 69.12 67.20
+export CORE_AREA = 5.76 8.40 63.36 58.80
 export PLACE_DENSITY = 0.30
 
 # Flow

@@ -3,24 +3,34 @@
 // ---------------------------------------------------------------------------
 
 // The data path holds the row cells drawn so far: one hv inverter per bit
-// from the core's data to the slice's UP, a buffer for the output enable, and
-// ties for the controls that have no driver yet. Later cells replace the ties
-// and extend the data path.
+// from the core's data to the slice's UP, a level converter per bit from UP
+// to Q at VDDIO, a buffer for the output enable, and ties for the controls
+// that have no driver yet. Later cells replace the ties and extend the data
+// path. Until the VDDIO detector exists, a tie holds VL at VDD.
 
 module esvio_port4 (
   input  [3:0] dout,
   input        oe,
   output [3:0] up,
+  output [3:0] q,
   output       oeh,
   output       oe_high,
   output       test_low
 );
+
+  wire vl;
 
   // data path
   esvio_inv_1 u_inv0 (.A(dout[0]), .Y(up[0]));
   esvio_inv_1 u_inv1 (.A(dout[1]), .Y(up[1]));
   esvio_inv_1 u_inv2 (.A(dout[2]), .Y(up[2]));
   esvio_inv_1 u_inv3 (.A(dout[3]), .Y(up[3]));
+
+  esvio_level_converter u_lc0 (.UP(up[0]), .VL(vl), .Q(q[0]), .QB());
+  esvio_level_converter u_lc1 (.UP(up[1]), .VL(vl), .Q(q[1]), .QB());
+  esvio_level_converter u_lc2 (.UP(up[2]), .VL(vl), .Q(q[2]), .QB());
+  esvio_level_converter u_lc3 (.UP(up[3]), .VL(vl), .Q(q[3]), .QB());
+  esvio_tiehi u_vl_tie (.HI(vl));
 
   // controls
   esvio_buf_1 u_buf_oe (.A(oe), .Y(oeh));

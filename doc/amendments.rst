@@ -52,6 +52,45 @@ edge for the same reason, and the NMOS region moved up by 0.07 um. The
 inverter now needs 8.05 um, so the 20-track row holds it with 0.35 um to
 spare and 19 tracks would not.
 
+1.3 Cells with a supply island
+------------------------------
+
+A cell with a VDDIO or VDDL island keeps the island 1.80 µm (NW.b1) from its
+own VDD band, from the top edge and from both side edges. Its VDD band
+therefore covers only part of the width, and a part band that reached the
+top edge would leave a vertical NWell edge there. The next row's cells,
+shifted along x, would meet it in steps narrower than NW.b (0.62 µm), which
+the abutment check found between two level converters. Such a band stops
+0.62 µm below the top edge, with its own ntap1 ring tied to the VDD rail
+through a Metal1 block (``islands.band`` in ``spec/template.toml``).
+
+A ring whose far bar runs more than LU.d (6 µm) along the ring from the
+contacts under its rail gets extra contacts with small Metal1 pads on that
+bar, clear of the cell's wiring. The deck measures LU.d1 along the tie.
+
+1.4 Tap interval
+----------------
+
+The plan's interval of 24 sites leaves 22 sites between two taps, less than
+the 28 sites of esvio_level_converter, so the detailed placer could not
+place the converters. Every cell ties its own wells, so the taps only add
+ties, and the interval is 40 sites (19.2 µm, within LU.a's 20 µm).
+
+1.5 Buffer
+----------
+
+OpenROAD's resizer needs a buffer in the library and stops without one, so
+esvio_buf_1, two inverter stages in 11 sites, joins the row cells. The
+demonstrator uses it on the output enable.
+
+1.6 Bias inputs
+---------------
+
+VL of esvio_level_converter is VDD in operation and falls only while VDD is
+absent. It is an input in the LEF, CDL, Verilog and Liberty views, but it
+enters no function, and signoff holds it at VDD (``bias``) instead of driving
+it as a signal.
+
 2 Predriver without VDDL
 ========================
 

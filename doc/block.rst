@@ -7,10 +7,12 @@ esvio_port4 demonstrator
 =======================
 
 esvio_port4 is the 4-bit port that shows the row cells placed and routed by
-OpenROAD-flow-scripts. Its first version is structural: one esvio_inv_1 per
-bit on the data path, esvio_buf_1 on the output enable, esvio_tiehi and
-esvio_tielo on the controls that have no driver yet, and one instance of the
-tap and of each filler. The flow adds taps and fillers around them.
+OpenROAD-flow-scripts. Its first version is structural: one esvio_inv_1 and
+one esvio_level_converter per bit on the data path, esvio_buf_1 on the output
+enable, esvio_tiehi and esvio_tielo on the controls that have no driver yet
+(one tie holds the converters' VL at VDD until the VDDIO detector exists),
+and one instance of the tap and of each filler. The flow adds taps and
+fillers around them.
 ``make block`` writes the platform into ``build/platform`` from the kit's
 technology LEF and the library's views, runs the flow in ``build/block``,
 and then runs ``esvio check grid`` on the final DEF.
@@ -18,9 +20,9 @@ and then runs ``esvio check grid`` on the final DEF.
 1 Floorplan
 ===========
 
-The die is 57.60 µm by 50.40 µm. The core starts at (5.76 µm, 8.40 µm), on a
-whole number of sites and rows, and holds four rows of 96 sites, alternately
-N and FS from the bottom. The platform's own tracks run at 0.42 µm on the
+The die is 69.12 µm by 67.20 µm. The core starts at (5.76 µm, 8.40 µm), on a
+whole number of sites and rows, and holds six rows of 120 sites, alternately
+N and FS from the bottom. Taps stand at most 40 sites apart in a row. The platform's own tracks run at 0.42 µm on the
 horizontal layers (Metal1, Metal3, Metal5) and 0.48 µm on the vertical ones,
 offset by half a pitch, so they meet the cells' track centres in both row
 orientations. The flow is seeded with OR_SEED = 42 and runs on as many

@@ -35,7 +35,8 @@ each.
      - In the 3.3 V mode VDDIO equals the corner's VDD; ±8% holds only for
        the 1.2 to 2.5 V modes.
      - The locked esvio_io corners (slow_3v3 at VDDIO = 3.0 V), copied into
-       ``signoff/esvio_io.limits.toml``. The overstress row is not built yet.
+       ``signoff/esvio_io.limits.toml`` and run by ``signoff/esvio_io.toml``.
+       The overstress row is not built yet.
    * - R2
      - A VDDIO detector that splits 2.5 V from 3.3 V has no corner-proof
        window (VDD − VDDIO can be 0.30 V, below the hv PMOS threshold).
@@ -48,7 +49,9 @@ each.
        so PM201 is subthreshold in the 1.2 V mode.
      - serious
      - No cascode; Q falls to 0 V; DC row Q low ≤ 0.1 V in every mode.
-     - Not built yet (esvio_level_converter, row ``plan:row:q_low``).
+     - esvio_level_converter has no cascode. Rows q_low, q_high, qb_low and
+       qb_high of ``signoff/esvio_io.toml`` (at most 0.1 V from the rail) at
+       all twelve corners.
    * - R4
      - Without a VDDL well an hv PMOS on VDDL has 2.1 V of back bias and an lv
        PMOS sees 3.3 V gate to bulk.
@@ -74,15 +77,19 @@ each.
      - serious
      - Final Vg1 and Vg4 buffers inside the slice; row cells drive about
        50 fF; island clearances from the top and side edges.
-     - Island clearances in the template (tests ``NW.b1``). The slice is not
-       built yet.
+     - Island clearances in the template (tests ``NW.b1``), drawn in
+       esvio_level_converter (PMOS fingers of 1.0 µm) and clean in drc and
+       abutment. esvio_io arcs limit the converter to its 50 fF load. The
+       slice is not built yet.
    * - R7
      - The slice supply on one Metal3 track carries 7.8 mA average against a
        0.6 mA limit.
      - serious
      - Slices fed from TopMetal1 and TopMetal2; Metal3 tracks serve row cells
        only.
-     - Not built yet (esvio_port4).
+     - Hand calculation of the rail and stripe currents in
+       ``doc/block.rst`` (section 3). The slices and their TopMetal feed are
+       not built yet.
    * - R8
      - A 12-step rate bisection in CI takes about 85 minutes on 2 cores.
      - serious
@@ -105,7 +112,10 @@ each.
      - Each net at a 16.80 µm pitch with offsets t and 16.80 − t.
      - ``spec/template.toml`` holds both offsets of each net; the reader
        refuses an FS offset that is not the mirror and two nets on one track
-       (tests ``R10``). The block grid is not built yet.
+       (tests ``R10``). ``esvio check grid`` on the block's DEF and its tests
+       (``tests/test_grid.py``, including a stripe moved by one track), and
+       the routed LVS of esvio_port4 with four converters on the VDDIO
+       stripes.
    * - R11
      - An input buffer on VDD fights a PAD held at 1.8 V and draws 50 to
        100 µW per bit.
@@ -121,14 +131,15 @@ each.
      - The kit platform's tracks put an 8.40 µm row at 17.5 router tracks.
      - moderate
      - build/platform writes its own track file, 0.42 µm by 0.48 µm.
-     - Not built yet (esvio_port4).
+     - ``make block``: the platform writes its own track file; routed DRC
+       and LVS of esvio_port4 pass.
    * - R14
      - Slow Liberty only at 125 °C, while the hv PMOS is 27% weaker at
        −40 °C in the 1.2 V mode.
      - moderate
      - Cells with a VDDIO pin are judged at slow at both temperature ends.
-     - The locked esvio_io corners (slow_*_cold and slow_*_hot). No cell
-       with a VDDIO pin is built yet.
+     - The locked esvio_io corners (slow_*_cold and slow_*_hot):
+       esvio_level_converter passes logic, liberty and arcs at all twelve.
 
 2 Second review of the plan
 ===========================

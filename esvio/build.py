@@ -35,6 +35,11 @@ def verilog_delays(liberty_path: Path) -> tuple:
                      f"and load index {pick['verilog_load']}")
 
 
+def bias(name: str) -> dict:
+    """Inputs of a cell that are no signal, at the logic level they keep in operation."""
+    return {port: 0 if supply == "VSS" else 1 for port, supply in getattr(generator(name), "BIAS", {}).items()}
+
+
 def verilog_text(name: str, library, source: str) -> str:
     circuit = netlist.read(ROOT / "cells" / f"{name}.spice")
     delays = None
@@ -42,7 +47,7 @@ def verilog_text(name: str, library, source: str) -> str:
         from .char.run import settings
         pick = settings()["pick"]
         delays = views.specify_delays(library, name, pick["verilog_slew"], pick["verilog_load"])
-    return views.verilog(circuit, delays, source)
+    return views.verilog(circuit, delays, source, bias(name))
 
 
 def _has_cell(library, name: str) -> bool:

@@ -102,7 +102,7 @@ class Canvas:
         """Contacts centred in [low, high] along y, Activ enclosure taken from the span."""
         size, space, inset = self.r("Cnt.a"), self.r("Cnt.b"), self.r("Cnt.c")
         room = high - low - 2 * inset
-        count = int((room + space) // (size + space) + 1e-9)
+        count = int((room + space) / (size + space) + 1e-6)
         if count < 1:
             raise ValueError(f"{self.name}: no contact fits between {low} and {high}")
         span = count * size + (count - 1) * space
@@ -132,18 +132,31 @@ class Canvas:
         self.drawing.pins.append(Pin("VDD", "Metal1", vdd, "POWER"))
         self.drawing.pins.append(Pin("VSS", "Metal1", vss, "GROUND"))
 
-    def nwell(self):
-        self.rect("NWell", 0, self.t["wells.nwell_edge"], self.width, self.height)
+    def nwell(self, left: float = 0.0, right: float | None = None, top: float | None = None):
+        """The VDD NWell band, over the whole width or from left to right, to the top edge or below it."""
+        right = self.width if right is None else right
+        self.rect("NWell", left, self.t["wells.nwell_edge"], right, self.height if top is None else top)
 
-    def rings(self, solid: bool = False, dense: bool = False):
-        """Both guard rings, or solid ties where the cell is too narrow for a ring."""
+    def rings(self, solid: bool = False, dense: bool = False, n_span: tuple | None = None,
+              n_high: float | None = None):
+        """Both guard rings, or solid ties where the cell is too narrow for a ring.
+
+        n_span limits the VDD ntap1 ring to the part of the cell that holds
+        the VDD NWell band (left, right), and n_high lowers its upper bar for
+        a band that stops short of the top edge; that bar is then tied to
+        the VDD rail by a Metal1 block.
+        """
         t, ring = self.t, self.t["ring.width"]
         hole = self.r("Act.b") + 2 * self.r("Act.a")
         p_inset, n_inset = t["ring.ptap_side_inset"], t["ring.ntap_side_inset"]
-        if self.width - 2 * p_inset < ring or self.width - 2 * n_inset < ring:
+        n_left, n_right = n_span if n_span else (0.0, self.width)
+        if self.width - 2 * p_inset < ring or n_right - n_left - 2 * n_inset < ring:
             return False
         p_box = (p_inset, t["ring.ptap_low"], self.width - p_inset, t["ring.ptap_high"] + ring)
-        n_box = (n_inset, t["ring.ntap_low"], self.width - n_inset, t["ring.ntap_high"] + ring)
+        n_top = (n_high if n_high is not None else t["ring.ntap_high"]) + ring
+        n_box = (n_left + n_inset, t["ring.ntap_low"], n_right - n_inset, n_top)
+        self.far_bars = [("ptap", p_box, p_box[3] - ring / 2, p_box[1] + ring / 2),
+                         ("ntap", n_box, n_box[1] + ring / 2, n_box[3] - ring / 2)]
         p_solid = solid or p_box[2] - p_box[0] < 2 * ring + hole
         n_solid = solid or n_box[2] - n_box[0] < 2 * ring + hole
         self._ring(p_box, p_solid)
@@ -178,7 +191,47 @@ class Canvas:
                     self.vertical(x, low_y - self.r("M1.c1"), self.height, self.r("Cnt.a"))
                 else:
                     self.contact(x, n_box[3] - ring / 2)
+        if n_high is not None:
+            inside = [x for x in xs if n_box[0] + inset <= x <= n_box[2] - inset]
+            half = self.r("Cnt.a") / 2 + self.r("M1.c1")
+            self.metal1(inside[0] - half, n_box[3] - ring / 2 - half, inside[-1] + half, self.height)
         return True
+
+    def relieve(self):
+        """Contacts under small Metal1 pads on the far bar of each ring, where
+        the bar runs further than LU.d allows from the contacts at the rail,
+        placed clear of the cell's own Metal1."""
+        reach = self.t["ring.max_contact_reach"]
+        pitch = self.t["ring.contact_pitch"]
+        ring = self.t["ring.width"]
+        edge = self.r("Cnt.c") + self.r("Cnt.a") / 2
+        half = max(self.r("Cnt.a") / 2 + self.r("M1.c1"), (self.r("M1.d") ** 0.5) / 2)
+        half = snap(half + 0.0024)
+        space = self.r("M1.e")
+        for kind, box, far, near in getattr(self, "far_bars", []):
+            left, right = box[0] + ring / 2, box[2] - ring / 2
+            allowed = reach - abs(far - near)
+            if (right - left) / 2 <= allowed:
+                continue
+            placed = []
+            for k in range(1, round(self.width / pitch)):
+                x = snap(k * pitch)
+                if not box[0] + edge <= x <= box[2] - edge:
+                    continue
+                metal = [r for layer, r in self.drawing.shapes if layer == "Metal1"]
+                pad = Rect(x - half, far - half, x + half, far + half)
+                if any(pad.left < m.right + space and m.left < pad.right + space and
+                       pad.bottom < m.top + space and m.bottom < pad.top + space for m in metal):
+                    continue
+                self.contact(x, far)
+                self.metal1(pad.left, pad.bottom, pad.right, pad.top)
+                placed.append(x)
+            budget = {left: allowed, right: allowed} | {x: reach for x in placed}
+            stops = sorted(budget)
+            for a, b in zip(stops, stops[1:]):
+                if b - a > budget[a] + budget[b] + 1e-9:
+                    raise ValueError(f"{self.name}: the {kind} ring's far bar runs {b - a:.2f} um between "
+                                     f"ties at {a:g} and {b:g} um, further than LU.d allows")
 
     def _ring(self, box, solid):
         left, bottom, right, top = box
@@ -191,25 +244,56 @@ class Canvas:
         self.rect("Activ", left, bottom + ring, left + ring, top - ring)
         self.rect("Activ", right - ring, bottom + ring, right, top - ring)
 
-    def oxide_box(self, kind: str):
+    def oxide_box(self, kind: str, span: tuple | None = None):
         t = self.t
+        left, right = span if span else (0.0, self.width)
         inset = t[f"ring.{'ptap' if kind == 'nmos' else 'ntap'}_side_inset"] + t["ring.width"] + self.r("TGO.b")
         low, high = t[f"regions.{kind}_oxide"]
-        return Rect(inset, low, self.width - inset, high)
+        return Rect(left + inset, low, right - inset, high)
 
-    def regions(self, kinds=("nmos", "pmos")):
+    def regions(self, kinds=("nmos", "pmos"), pmos_span: tuple | None = None, short: bool = False):
+        """Oxide of each device region and the PMOS pSD band. short takes the
+        PMOS region of a VDD band that stops below the top edge."""
         for kind in kinds:
-            box = self.oxide_box(kind)
-            self.rect("ThickGateOx", box.left, box.bottom, box.right, box.top)
+            box = self.oxide_box(kind, pmos_span if kind == "pmos" else None)
+            top = self.t["islands.band.oxide_top"] if kind == "pmos" and short else box.top
+            self.rect("ThickGateOx", box.left, box.bottom, box.right, top)
         if "pmos" in kinds:
+            left, right = pmos_span if pmos_span else (0.0, self.width)
             inset = self.t["ring.ntap_side_inset"] + self.t["ring.width"] + self.r("pSD.d1")
             low, high = self.t["implants.psd_pmos"]
-            self.rect("pSD", inset, low, self.width - inset, high)
+            self.rect("pSD", left + inset, low, right - inset, self.t["islands.band.psd_top"] if short else high)
+
+    def island(self, left: float, right: float) -> Rect:
+        """A supply island: NWell, its own ntap1 ring with contacts on the upper
+        bar under a Metal1 strip, oxide and pSD. Returns the Metal1 strip; the
+        cell ties it to the island's supply."""
+        t, ring = self.t, self.t["ring.width"]
+        low, high = t["islands.nwell"]
+        self.rect("NWell", left, low, right, high)
+        inset = t["ring.ntap_side_inset"]
+        box = (left + inset, t["islands.ntap_low"], right - inset, t["islands.ntap_high"] + ring)
+        self._ring(box, solid=False)
+        bar = box[3] - ring / 2
+        pitch = t["ring.contact_pitch"]
+        edge = self.r("Cnt.c") + self.r("Cnt.a") / 2
+        xs = [snap(k * pitch) for k in range(1, round(self.width / pitch)) if box[0] + edge <= k * pitch <= box[2] - edge]
+        for x in xs:
+            self.contact(x, bar)
+        strip = self.horizontal(bar, xs[0] - self.r("Cnt.a") / 2 - self.r("M1.c1"),
+                                xs[-1] + self.r("Cnt.a") / 2 + self.r("M1.c1"))
+        oxide_inset = inset + ring + self.r("TGO.b")
+        o_low, o_high = t["islands.oxide"]
+        self.rect("ThickGateOx", left + oxide_inset, o_low, right - oxide_inset, o_high)
+        p_low, p_high = t["islands.psd"]
+        psd_inset = inset + ring + self.r("pSD.d1")
+        self.rect("pSD", left + psd_inset, p_low, right - psd_inset, p_high)
+        return strip
 
     # Devices
 
     def transistor(self, kind: str, x: float, length: float, width: float,
-                   source: str = "left") -> Device:
+                   source: str = "left", oxide: tuple | None = None) -> Device:
         """A one-finger hv device with its gate centred at x.
 
         The finger sits on the region's outer edge (the NMOS next to VSS, the
@@ -217,7 +301,7 @@ class Canvas:
         the middle of the cell.
         """
         r, t = self.r, self.t
-        low, high = t[f"regions.{kind}_oxide"]
+        low, high = oxide if oxide else t[f"regions.{kind}_oxide"]
         if kind == "nmos":
             bottom = low + r("TGO.c")
             top = bottom + width
@@ -264,6 +348,47 @@ class Canvas:
             pieces.append(self.metal1(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
         return pieces
 
+    def metal2(self, left, bottom, right, top) -> Rect:
+        return self.rect("Metal2", left, bottom, right, top)
+
+    def _pad(self, layer, x, y, side, area):
+        """A pad of the given side, stretched along y to the layer's least area."""
+        tall = max(side, snap(area / side + 0.0049))
+        return self.rect(layer, x - side / 2, y - tall / 2, x + side / 2, y + tall / 2)
+
+    def via1(self, x, y) -> Rect:
+        """Via1 with Metal1 and Metal2 pads that meet the end-cap enclosures on every side."""
+        half = self.r("V1.a") / 2
+        side = 2 * (half + self.r("V1.c1"))
+        self.rect("Via1", x - half, y - half, x + half, y + half)
+        self._pad("Metal1", x, y, side, self.r("M1.d"))
+        return self._pad("Metal2", x, y, side, self.r("Mn.d"))
+
+    def via2(self, x, y) -> Rect:
+        half = self.r("Vn.a") / 2
+        side = 2 * (half + self.r("Vn.c1"))
+        self.rect("Via2", x - half, y - half, x + half, y + half)
+        self._pad("Metal2", x, y, side, self.r("Mn.d"))
+        return self._pad("Metal3", x, y, side, self.r("Mn.d"))
+
+    def path2(self, points, width=None) -> list:
+        """Metal2 along a Manhattan path."""
+        half = (width or self.r("Mn.a")) / 2
+        pieces = []
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise ValueError(f"{self.name}: path step {(x0, y0)} to {(x1, y1)} is not Manhattan")
+            pieces.append(self.metal2(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+        return pieces
+
+    def supply_pin(self, net: str) -> Rect:
+        """The net's Metal3 pin across the cell on its fixed track."""
+        centre = self.t[f"metal3.{net.lower()}_offsets"][0]
+        half = self.t["metal3.width"] / 2
+        pin = self.rect("Metal3", 0, centre - half, self.width, centre + half)
+        self.drawing.pins.append(Pin(net, "Metal3", pin, "POWER"))
+        return pin
+
     def pin_x(self, index: int) -> float:
         return snap(self.t["pins.offset"] + index * self.t["pins.grid"])
 
@@ -285,6 +410,7 @@ class Canvas:
     # Output
 
     def finish(self) -> Drawing:
+        self.relieve()
         self.rect("prBoundary", 0, 0, self.width, self.height)
         return self.drawing
 

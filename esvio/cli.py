@@ -31,7 +31,11 @@ def build(args) -> int:
 
 def char(args) -> int:
     from .char.run import main as characterise
-    names = [name for name in args.corners.split(",") if name]
+    if args.corners:
+        names = [name for name in args.corners.split(",") if name]
+    else:
+        from .char.corners import configuration
+        names = list(configuration(ROOT / args.config)["corners"])
     return characterise(names, ROOT / args.config, args.jobs or os.cpu_count() or 1, args.update)
 
 
@@ -70,7 +74,7 @@ def main(argv=None) -> int:
     making.set_defaults(run=build)
 
     measuring = commands.add_parser("char", help="characterise the cells into Liberty, from signoff extract")
-    measuring.add_argument("--corners", default="typ,slow")
+    measuring.add_argument("--corners", help="comma-separated corners (default: every corner of the configuration)")
     measuring.add_argument("--config", default="signoff/esvio.toml")
     measuring.add_argument("--jobs", type=int, default=0, help="ngspice processes at once (default: one per core)")
     measuring.add_argument("--update", action="store_true", help="also rewrite the committed Liberty and Verilog")

@@ -43,16 +43,21 @@ def directions(circuit: Subcircuit) -> dict:
     return found
 
 
-def evaluate(circuit: Subcircuit) -> Function:
+def evaluate(circuit: Subcircuit, bias: dict | None = None) -> Function:
+    """The truth table. bias holds inputs that are no signal at the level they keep in operation."""
+    bias = bias or {}
     kinds = directions(circuit)
-    inputs = [p for p in circuit.ports if kinds[p] == "input"]
+    unknown = set(bias) - {p for p in circuit.ports if kinds[p] == "input"}
+    if unknown:
+        raise LogicError(f"{circuit.name}: bias on {', '.join(sorted(unknown))}, which is no input")
+    inputs = [p for p in circuit.ports if kinds[p] == "input" and p not in bias]
     outputs = [p for p in circuit.ports if kinds[p] == "output"]
-    free = sorted(circuit.nets() - set(inputs) - set(SUPPLIES))
+    free = sorted(circuit.nets() - set(inputs) - set(bias) - set(SUPPLIES))
     if len(free) > MAX_FREE:
         raise LogicError(f"{circuit.name}: {len(free)} inner nets, more than {MAX_FREE} to enumerate")
     table = {}
     for vector in product((0, 1), repeat=len(inputs)):
-        fixed = dict(zip(inputs, vector)) | {net: level for net, level in SUPPLIES.items()}
+        fixed = dict(zip(inputs, vector)) | dict(bias) | {net: level for net, level in SUPPLIES.items()}
         table[vector] = _settle(circuit, fixed, free, outputs)
     return Function(inputs, outputs, table)
 

@@ -51,6 +51,15 @@ SCHEMA = {
     "islands.top_clearance": LENGTH,
     "islands.side_clearance": LENGTH,
     "islands.lv_outside_oxide": FLAG,
+    "islands.nwell": PAIR,
+    "islands.ntap_low": LENGTH,
+    "islands.ntap_high": LENGTH,
+    "islands.oxide": PAIR,
+    "islands.psd": PAIR,
+    "islands.band.top": LENGTH,
+    "islands.band.ntap_high": LENGTH,
+    "islands.band.oxide_top": LENGTH,
+    "islands.band.psd_top": LENGTH,
     "taps.max_interval_sites": COUNT,
     "rating.settled_tolerance": VOLTAGE,
     "floating_well.devices": NAMES,
@@ -91,8 +100,8 @@ class Template:
         return self["row.site_width"]
 
     def max_width(self, region: str) -> float:
-        """Widest single finger that fits the region by TGO.c."""
-        low, high = self[f"regions.{region}_oxide"]
+        """Widest single finger that fits the region (nmos, pmos or island) by TGO.c."""
+        low, high = self["islands.oxide"] if region == "island" else self[f"regions.{region}_oxide"]
         return round(high - low - 2 * kit.rule("TGO.c"), 6)
 
     def used_height(self) -> float:
@@ -292,6 +301,37 @@ def check(t: Template) -> list[str]:
     # islands
     for key in ("nwell_space", "top_clearance", "side_clearance"):
         at_least(t[f"islands.{key}"], r("NW.b1"), "NW.b1", f"the island {key.replace('_', ' ')}")
+
+    # island stack
+    well, oxide, implant = t["islands.nwell"], t["islands.oxide"], t["islands.psd"]
+    low_bar, high_bar = t["islands.ntap_low"], t["islands.ntap_high"]
+    at_most(well[1], height - t["islands.top_clearance"], "NW.b1", "the island's top against the next row's NWell")
+    at_least(well[0], t["ring.ptap_high"] + ring + r("NW.f"), "NW.f", "the island's bottom")
+    at_least(low_bar, well[0] + r("NW.e"), "NW.e", "the island ring's lower bar")
+    at_most(high_bar + ring, well[1] - r("NW.e"), "NW.e", "the island ring's upper bar")
+    at_least(oxide[0], low_bar + ring + r("TGO.b"), "TGO.b", "the island oxide's bottom")
+    at_least(high_bar, oxide[1] + r("TGO.b"), "TGO.b", "the island ring's upper bar")
+    at_least(oxide[1] - oxide[0] - 2 * r("TGO.c"), 0.30, "TGO.c", "the widest island finger")
+    at_least(oxide[0] + r("TGO.c") - well[0], r("NW.c1"), "NW.c1", "the island finger's NWell enclosure")
+    at_least(well[1] - (oxide[1] - r("TGO.c")), r("NW.c1"), "NW.c1", "the island finger's NWell enclosure")
+    at_least(implant[0], low_bar + ring + r("pSD.d1"), "pSD.d1", "the island pSD band's bottom")
+    at_most(implant[1], high_bar - r("pSD.d1"), "pSD.d1", "the island pSD band's top")
+    at_most(implant[0], oxide[0] + r("TGO.c") - r("pSD.i1"), "pSD.i1", "the island pSD band's bottom")
+    at_least(implant[1], oxide[1] - r("TGO.c") + r("pSD.i1"), "pSD.i1", "the island pSD band's top")
+    at_most(high_bar + ring / 2 - low_bar, t["ring.max_contact_reach"], "LU.d",
+            "the island ring's lower bar from the upper bar's contacts")
+
+    # VDD band beside an island
+    top = t["islands.band.top"]
+    band_bar, band_oxide, band_psd = t["islands.band.ntap_high"], t["islands.band.oxide_top"], t["islands.band.psd_top"]
+    at_most(top, height - r("NW.b"), "NW.b", "the short VDD band's top against the next row's NWell")
+    at_most(band_bar + ring, top - r("NW.e"), "NW.e", "the short band ring's upper bar")
+    at_most(band_oxide, band_bar - r("TGO.b"), "TGO.b", "the short band's oxide top")
+    at_least(band_oxide - t["regions.pmos_oxide"][0] - 2 * r("TGO.c"), 0.30, "TGO.c", "the short band's widest finger")
+    at_least(band_psd, band_oxide - r("TGO.c") + r("pSD.i1"), "pSD.i1", "the short band's pSD top")
+    at_most(band_psd, band_bar - r("pSD.d1"), "pSD.d1", "the short band's pSD top")
+    at_most(band_bar + ring / 2 - t["ring.ntap_low"], t["ring.max_contact_reach"], "LU.d",
+            "the short band ring's lower bar from the upper bar's contacts")
 
     # taps
     at_most(t["taps.max_interval_sites"] * t.site, r("LU.a"), "LU.a", "the tap interval")

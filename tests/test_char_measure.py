@@ -140,3 +140,42 @@ def test_operating_point(tmp_path):
     path.write_text(" vdd v(a) i(vvdd)\n")
     with pytest.raises(measure.MeasureError, match="one row"):
         measure.read_operating_point(path, ["v(a)", "i(vvdd)"])
+
+
+# Settling
+
+def settle_waves(tail_volts):
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where(t < 2e-9, 0.0, 1.0)
+    v = np.where((t >= 4e-9) & (t < 5e-9), tail_volts, v)
+    return measure.Waves(t, {"v(q)": v}, "synthetic")
+
+
+def test_settling_just_inside_share():
+    # 0.9795 V is within 2.1% of the 1 V rail: settled at 2 ns
+    found = measure.settling(settle_waves(0.9795), "v(q)", (0.0, 1.0), 0.021, 1e-9)
+    assert found == pytest.approx(1e-9, abs=1e-11)
+
+
+def test_settling_just_outside_share():
+    # 0.978 V lies outside 2.1%: the output settles only at 5 ns
+    found = measure.settling(settle_waves(0.978), "v(q)", (0.0, 1.0), 0.021, 1e-9)
+    assert found == pytest.approx(4e-9, abs=1e-11)
+
+
+def test_settling_refuses_an_unsettled_end():
+    waves = settle_waves(1.0)
+    waves.columns["v(q)"][-1] = 0.5
+    with pytest.raises(measure.MeasureError, match="not within"):
+        measure.settling(waves, "v(q)", (0.0, 1.0), 0.02, 0.0)
+
+
+def test_delay_between_two_swings():
+    # input swings to 3.3 V, output to 1.2 V: each is timed at its own half
+    t = np.arange(0, 3e-9, 1e-12)
+    vin = np.clip((t - 1e-9) / 100e-12, 0, 1) * 3.3
+    vout = np.clip((t - 1.2e-9) / 200e-12, 0, 1) * 1.2
+    zero = np.zeros_like(t)
+    waves = measure.Waves(t, dict(zip(NAMES, [vin, vout, zero, zero, zero])), "synthetic")
+    found = measure.edge_timing(waves, "v(a)", "v(y)", True, True, (0.0, 1.2), input_rails=(0.0, 3.3))
+    assert found["delay"] == pytest.approx(0.25e-9, abs=0.5e-12)

@@ -98,3 +98,25 @@ def test_port_without_device(tmp_path):
     circuit = read_text(tmp_path, ".subckt c A Y VDD VSS\nXMN Y Y VSS VSS sg13_hv_nmos l=0.6u w=1u\n.ends c\n")
     with pytest.raises(logic.LogicError, match="port A reaches no device"):
         logic.directions(circuit)
+
+
+# Supply domains and bias inputs
+
+def test_level_converter_domains_and_bias():
+    from esvio.char.run import domains
+    circuit = netlist.read(CELLS / "esvio_level_converter.spice")
+    function = logic.evaluate(circuit, {"VL": 1})
+    assert function.inputs == ["UP"] and function.outputs == ["Q", "QB"]
+    assert logic.expression(function, "Q") == "UP" and logic.expression(function, "QB") == "~UP"
+    assert domains(circuit, ["UP", "Q", "QB"]) == {"UP": "VDD", "Q": "VDDIO", "QB": "VDDIO"}
+
+
+def test_level_converter_without_bias_fights():
+    # VL low with UP low: the holder and MN1 both drive Q
+    with pytest.raises(logic.LogicError, match="no consistent state"):
+        logic.evaluate(netlist.read(CELLS / "esvio_level_converter.spice"))
+
+
+def test_bias_on_an_output_is_refused():
+    with pytest.raises(logic.LogicError, match="no input"):
+        logic.evaluate(netlist.read(CELLS / "esvio_level_converter.spice"), {"Q": 1})

@@ -13,6 +13,7 @@ CORE = (
     "esvio_tielo",
     "esvio_inv_1",
     "esvio_buf_1",
+    "esvio_level_converter",
 )
 
 

@@ -54,16 +54,18 @@ def configuration(path: Path) -> dict:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path} is not valid TOML: {error}") from error
-    merged = {}
+    merged, cells = {}, []
     include = data.get("include")
     for name in ([include] if isinstance(include, str) else include or []):
-        for key, entry in configuration(ROOT / name)["corners"].items():
+        included = configuration(ROOT / name)
+        cells += included["cells"]
+        for key, entry in included["corners"].items():
             merged.setdefault(key, {}).update(entry)
     for entry in data.get("corner", []):
         if "name" not in entry:
             raise CornerError(f"{path}: a [[corner]] has no name")
         merged.setdefault(entry["name"], {}).update(entry)
-    cells = data.get("library", {}).get("cells", [])
+    cells += data.get("library", {}).get("cells", [])
     return {"cells": cells, "corners": merged, "path": path}
 
 

@@ -32,13 +32,15 @@ class OutputPin:
     function: str
     max_capacitance: float = 0.0
     timing: list = field(default_factory=list)
+    power: str = "VDD"
 
 
 @dataclass
 class InputPin:
-    rise_capacitance: float
-    fall_capacitance: float
-    capacitance: float
+    rise_capacitance: float | None
+    fall_capacitance: float | None
+    capacitance: float | None
+    power: str = "VDD"
 
 
 @dataclass
@@ -130,7 +132,6 @@ def write(library: Library, generator: str) -> str:
 
 
 def _cell(cell: CellData, library: Library) -> list:
-    power = next((port for port, _, kind in cell.supplies if kind == "primary_power"), None)
     ground = next((port for port, _, kind in cell.supplies if kind == "primary_ground"), None)
     lines = [f"  cell ({cell.name}) {{", f"    area : {_n(cell.area)};"]
     if cell.dont_use:
@@ -140,15 +141,19 @@ def _cell(cell: CellData, library: Library) -> list:
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {_n(value)};", "    }"]
     for port, voltage, kind in cell.supplies:
         lines += [f"    pg_pin ({port}) {{", f"      voltage_name : {voltage};", f"      pg_type : {kind};", "    }"]
-    related = ([f"      related_power_pin : {power};"] if power else []) + \
-              ([f"      related_ground_pin : {ground};"] if ground else [])
+    def related(pin):
+        return [f"      related_power_pin : {pin.power};"] + \
+               ([f"      related_ground_pin : {ground};"] if ground else [])
+
     for name, pin in cell.inputs.items():
-        lines += [f"    pin ({name}) {{", "      direction : input;", *related,
-                  f"      capacitance : {_n(pin.capacitance)};",
-                  f"      rise_capacitance : {_n(pin.rise_capacitance)};",
-                  f"      fall_capacitance : {_n(pin.fall_capacitance)};", "    }"]
+        lines += [f"    pin ({name}) {{", "      direction : input;", *related(pin)]
+        if pin.capacitance is not None:
+            lines += [f"      capacitance : {_n(pin.capacitance)};",
+                      f"      rise_capacitance : {_n(pin.rise_capacitance)};",
+                      f"      fall_capacitance : {_n(pin.fall_capacitance)};"]
+        lines.append("    }")
     for name, pin in cell.outputs.items():
-        lines += [f"    pin ({name}) {{", "      direction : output;", *related, f'      function : "{pin.function}";']
+        lines += [f"    pin ({name}) {{", "      direction : output;", *related(pin), f'      function : "{pin.function}";']
         if pin.timing:
             lines.append(f"      max_capacitance : {_n(pin.max_capacitance)};")
         for arc in pin.timing:

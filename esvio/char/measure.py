@@ -108,24 +108,39 @@ class Thresholds:
 
 
 def edge_timing(waves: Waves, input_name: str, output_name: str, input_rising: bool, output_rising: bool,
-                rails: tuple, thresholds: Thresholds = Thresholds(), settle: float = 0.02) -> dict:
+                rails: tuple, thresholds: Thresholds = Thresholds(), settle: float = 0.02,
+                input_rails: tuple | None = None) -> dict:
     """Delay from the input's to the output's delay threshold, and the output's slew.
 
-    The output must end within settle (share of the swing) of its final rail,
-    or the run was cut short and the point fails.
+    rails are the output's, input_rails the input's where the two differ. The
+    output must end within settle (share of the swing) of its final rail, or
+    the run was cut short and the point fails.
     """
     low, high = rails
     swing = high - low
+    in_low, in_high = input_rails or rails
     t, vin, vout = waves.time, waves[input_name], waves[output_name]
     final = high if output_rising else low
     if abs(vout[-1] - final) > settle * swing:
         raise MeasureError(f"{waves.source}: {output_name} ends at {vout[-1]:.4g} V, not within "
                            f"{settle * 100:g}% of {final:.4g} V")
-    start = crossing(t, vin, low + thresholds.delay * swing, input_rising, what=input_name)
+    start = crossing(t, vin, in_low + thresholds.delay * (in_high - in_low), input_rising, what=input_name)
     middle = crossing(t, vout, low + thresholds.delay * swing, output_rising, (start - _reach(t), None), output_name)
     lower = crossing(t, vout, low + thresholds.slew_low * swing, output_rising, what=output_name)
     upper = crossing(t, vout, low + thresholds.slew_high * swing, output_rising, what=output_name)
     return {"delay": middle - start, "slew": abs(upper - lower)}
+
+
+def settling(waves: Waves, name: str, rails: tuple, share: float, after: float) -> float:
+    """How long after `after` the signal last lay further than share of the swing from its final rail."""
+    t, v = waves.time, waves[name]
+    low, high = rails
+    final = high if abs(v[-1] - high) < abs(v[-1] - low) else low
+    if abs(v[-1] - final) > share * (high - low):
+        raise MeasureError(f"{waves.source}: {name} ends at {v[-1]:.4g} V, not within {share * 100:g}% of a rail")
+    away = np.nonzero(np.abs(v - final) > share * (high - low))[0]
+    last = t[away[-1] + 1] if away.size and away[-1] + 1 < t.size else t[0]
+    return max(0.0, float(last - after))
 
 
 def _reach(time):

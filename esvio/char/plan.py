@@ -47,8 +47,27 @@ def output_edge(function: Function, arc: Arc, side: tuple, input_rising: bool) -
     return function.table[_vector(function, levels)][arc.pin] == 1
 
 
-def timing_points(function: Function, settings: dict) -> list:
-    """(arc, side, input_rising, slew index, load index, Point) for every table entry."""
+def probe_points(function: Function, settings: dict) -> list:
+    """(arc, side, input_rising, Point) at the longest slew and heaviest load, in a long run."""
+    grid, run = settings["grid"], settings["run"]
+    slew_share = settings["thresholds"]["slew_high"] - settings["thresholds"]["slew_low"]
+    slew, load = grid["slews_ns"][-1] * 1e-9, grid["loads_pf"][-1] * 1e-12
+    ramp, start = slew / slew_share, run["lead_ns"] * 1e-9
+    planned = []
+    for arc in arcs(function):
+        for side, rising in product(arc.sides, (True, False)):
+            levels = dict(side) | {arc.related: 0 if rising else 1}
+            bits = "".join(str(v) for _, v in side)
+            name = f"probe_{arc.related}_{arc.pin}_{'r' if rising else 'f'}{bits}".lower()
+            loads = {out: (load if out == arc.pin else grid["loads_pf"][0] * 1e-12) for out in function.outputs}
+            planned.append((arc, side, rising, Point(name, levels, arc.related, slew, loads, ramp, start,
+                                                     start + ramp + run["probe_ns"] * 1e-9)))
+    return planned
+
+
+def timing_points(function: Function, settings: dict, settle: float = 0.0) -> list:
+    """(arc, side, input_rising, slew index, load index, Point) for every table entry.
+    Each run lasts its ramp plus the configured settling time, or settle where that is longer."""
     grid, run = settings["grid"], settings["run"]
     slew_share = settings["thresholds"]["slew_high"] - settings["thresholds"]["slew_low"]
     planned = []
@@ -58,7 +77,7 @@ def timing_points(function: Function, settings: dict) -> list:
                 slew, load = slew_ns * 1e-9, load_pf * 1e-12
                 ramp = slew / slew_share
                 start = run["lead_ns"] * 1e-9
-                stop = start + ramp + (run["settle_ns"] + run["settle_ns_per_pf"] * load_pf) * 1e-9
+                stop = start + ramp + max((run["settle_ns"] + run["settle_ns_per_pf"] * load_pf) * 1e-9, settle)
                 levels = dict(side) | {arc.related: 0 if rising else 1}
                 bits = "".join(str(v) for _, v in side)
                 name = f"{arc.related}_{arc.pin}_{'r' if rising else 'f'}{bits}_{si}{li}".lower()

@@ -17,11 +17,13 @@ from .. import logic, netlist
 from ..build import ROOT
 from . import liberty, measure, plan
 from .corners import Corner, configuration, corners
+from ..cells import generator
 from .sim import Cell, run_batch
 
 SETTINGS = ROOT / "spec" / "char.toml"
 GENERATOR = "esvio char (esvio/char)"
 SUPPLY_TYPES = {"VDD": "primary_power", "VDDIO": "primary_power", "VDDL": "primary_power", "VSS": "primary_ground"}
+SUPPLY_LEVELS = {"VDD": 1, "VDDIO": 1, "VDDL": 1, "VSS": 0}
 NO_LOGIC = ("esvio_tap", "esvio_fill_1", "esvio_fill_2", "esvio_fill_4")
 
 
@@ -35,7 +37,7 @@ def settings(path: Path = SETTINGS) -> dict:
     data = tomllib.loads(path.read_text())
     for section, keys in (("grid", ("slews_ns", "loads_pf")), ("thresholds", ("delay", "slew_low", "slew_high")),
                           ("run", ("lead_ns", "settle_ns", "settle_ns_per_pf", "settle_share", "max_step_ps",
-                                   "points_per_batch", "options", "current_floor_a")),
+                                   "points_per_batch", "options", "current_floor_a", "probe_ns", "probe_factor")),
                           ("pick", ("capacitance_slew", "capacitance_load", "verilog_slew", "verilog_load"))):
         for key in keys:
             if key not in data.get(section, {}):
@@ -87,49 +89,79 @@ def characterise(config: Path, corner_names: list, jobs: int, out: Path, update:
     cells, functions = {}, {}
     for name in names:
         schematic = netlist.read(ROOT / "cells" / f"{name}.spice")
-        function = logic.evaluate(schematic) if schematic.devices else logic.Function([], [], {(): {}})
+        held = {port: supply for port, supply in getattr(generator(name), "BIAS", {}).items()}
+        function = (logic.evaluate(schematic, {port: SUPPLY_LEVELS[supply] for port, supply in held.items()})
+                    if schematic.devices else logic.Function([], [], {(): {}}))
         supplies = [p for p in schematic.ports if p in SUPPLY_TYPES]
         ports = _ports(nets[name], name)
         if ports != schematic.ports:
             raise CharError(f"{nets[name]} has ports {ports}, the schematic {schematic.ports}")
-        cells[name] = Cell(name, ports, function.inputs, function.outputs, supplies, nets[name])
+        cells[name] = Cell(name, ports, function.inputs, function.outputs, supplies, nets[name],
+                           domains(schematic, function.inputs + function.outputs), held)
         functions[name] = function
+    options, step = spec["run"]["options"], spec["run"]["max_step_ps"] * 1e-12
+
+    def run_all(work):
+        """{(cell, corner, point): Waves}, one ngspice process per batch, one per core at a time."""
+        waves, left = {}, {}
+        for name, corner, _, _ in work:
+            left[name, corner.name] = left.get((name, corner.name), 0) + 1
+
+        def one(item):
+            name, corner, batch, folder = item
+            return name, corner, len(batch), run_batch(cells[name], corner, batch, folder, options, step)
+
+        counted = {}
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            for name, corner, size, result in pool.map(one, work):
+                waves.update({(name, corner.name, key): value for key, value in result.items()})
+                counted[name, corner.name] = counted.get((name, corner.name), 0) + size
+                left[name, corner.name] -= 1
+                if left[name, corner.name] == 0:
+                    progress(f"esvio char: {name} at {corner.name}: {counted[name, corner.name]} runs done")
+        return waves
+
+    # probes: the slowest point of each arc, in a long run, sets how long every run lasts
+    probes, work = {}, []
+    for corner in chosen:
+        for name in names:
+            found = plan.probe_points(functions[name], spec)
+            probes[name, corner.name] = found
+            if found:
+                work.append((name, corner, [point for *_, point in found],
+                             out / "runs" / corner.name / name / "probe"))
+    probed = run_all(work) if work else {}
+    settle = {}
+    for (name, corner_name), found in probes.items():
+        corner = next(c for c in chosen if c.name == corner_name)
+        late = 0.0
+        for arc, side, rising, point in found:
+            output = arc.pin
+            w = probed[name, corner_name, point.name]
+            rails = (0.0, cells[name].high(corner, output))
+            late = max(late, measure.settling(w, f"v({output.lower()})", rails, spec["run"]["settle_share"],
+                                              point.start + point.ramp))
+        settle[name, corner_name] = spec["run"]["probe_factor"] * late
 
     # work list
     work = []
     planned = {}
     for corner in chosen:
         for name in names:
-            timing = plan.timing_points(functions[name], spec)
+            timing = plan.timing_points(functions[name], spec, settle.get((name, corner.name), 0.0))
             rests = plan.rest_points(functions[name], spec) if cells[name].supplies else []
             planned[name, corner.name] = (timing, rests)
             points = [entry[-1] for entry in timing] + [entry[-1] for entry in rests]
             for index, batch in enumerate(batches(points, spec["run"]["points_per_batch"])):
                 folder = out / "runs" / corner.name / name / f"batch{index:03d}"
                 work.append((name, corner, batch, folder))
-
-    # runs, by count over the cores
-    waves, left = {}, {}
-    for name, corner, _, _ in work:
-        left[name, corner.name] = left.get((name, corner.name), 0) + 1
-    options, step = spec["run"]["options"], spec["run"]["max_step_ps"] * 1e-12
-
-    def one(item):
-        name, corner, batch, folder = item
-        return name, corner, run_batch(cells[name], corner, batch, folder, options, step)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for name, corner, result in pool.map(one, work):
-            waves.update({(name, corner.name, key): value for key, value in result.items()})
-            left[name, corner.name] -= 1
-            if left[name, corner.name] == 0:
-                count = sum(len(entries) for entries in planned[name, corner.name])
-                progress(f"esvio char: {name} at {corner.name}: {count} runs done")
+    waves = run_all(work)
 
     libraries = {}
+    prefix = Path(config).stem
     for corner in chosen:
         library = liberty.Library(
-            f"esvio_{corner.name}", corner.name, corner.process, corner.vdd, corner.temp,
+            f"{prefix}_{corner.name}", corner.name, corner.process, corner.vdd, corner.temp,
             {port: corner.supply(port) for port in _supply_names(cells)},
             spec["grid"]["slews_ns"], spec["grid"]["loads_pf"], spec["thresholds"])
         for name in names:
@@ -138,6 +170,33 @@ def characterise(config: Path, corner_names: list, jobs: int, out: Path, update:
                                           lambda key, n=name, c=corner.name: waves[n, c, key]))
         libraries[corner.name] = library
     return libraries
+
+
+def domains(circuit, pins) -> dict:
+    """Signal pin -> supply: an output is pulled up from it through PMOS channels,
+    an input gates a PMOS on it (VDD where it gates none)."""
+    found = {}
+    for pin in pins:
+        gated = [d.source for d in circuit.devices if d.kind == "pmos" and d.gate == pin and d.source in SUPPLY_TYPES]
+        if gated:
+            found[pin] = gated[0]
+            continue
+        seen, todo = {pin}, [pin]
+        while todo:
+            net = todo.pop()
+            for d in circuit.devices:
+                if d.kind != "pmos" or net not in (d.drain, d.source):
+                    continue
+                other = d.source if net == d.drain else d.drain
+                if other in SUPPLY_TYPES and SUPPLY_TYPES[other] == "primary_power":
+                    found[pin] = other
+                    todo = []
+                    break
+                if other not in seen:
+                    seen.add(other)
+                    todo.append(other)
+        found.setdefault(pin, "VDD")
+    return found
 
 
 def _ports(path: Path, cell: str) -> list:
@@ -158,7 +217,6 @@ def _supply_names(cells) -> list:
 def assemble(cell: Cell, function, corner: Corner, spec: dict, timing: list, rests: list, waves_of) -> liberty.CellData:
     from ..build import cell_area
     thresholds = measure.Thresholds(**spec["thresholds"])
-    vdd = corner.vdd
     data = liberty.CellData(cell.name, cell_area(cell.name),
                             [(p, p, SUPPLY_TYPES[p]) for p in cell.supplies], dont_use=cell.name in NO_LOGIC)
 
@@ -182,28 +240,36 @@ def assemble(cell: Cell, function, corner: Corner, spec: dict, timing: list, res
     for arc, side, rising, si, li, point in timing:
         w = waves_of(point.name)
         out_rising = plan.output_edge(function, arc, side, rising)
+        high_in, high_out = cell.high(corner, arc.related), cell.high(corner, arc.pin)
         edge = measure.edge_timing(w, f"v({arc.related.lower()})", f"v({arc.pin.lower()})", rising, out_rising,
-                                   (0.0, vdd), thresholds, spec["run"]["settle_share"])
+                                   (0.0, high_out), thresholds, spec["run"]["settle_share"], (0.0, high_in))
         supplied = sum(measure.charge(w, f"i(v{p.lower()})") * corner.supply(p) for p in cell.supplies)
         rest_level = leak.get(_after(function, dict(side) | {arc.related: 1 if rising else 0}), 0.0)
         energy = supplied - rest_level * (w.time[-1] - w.time[0])
         if out_rising:
-            energy -= point.loads[arc.pin] * vdd ** 2
+            energy -= point.loads[arc.pin] * high_out ** 2
         key = (arc, "rise" if out_rising else "fall", si, li)
         results.setdefault(key, {})[side] = (edge["delay"], edge["slew"], energy)
         if si == spec["pick"]["capacitance_slew"] and li == spec["pick"]["capacitance_load"]:
             pin_charge = measure.charge(w, f"i(v{arc.related.lower()})")
-            charges.setdefault(arc.related, {}).setdefault("rise" if rising else "fall", []).append(abs(pin_charge) / vdd)
+            charges.setdefault(arc.related, {}).setdefault("rise" if rising else "fall", []).append(
+                abs(pin_charge) / high_in)
 
     for pin in function.inputs:
         found = charges.get(pin)
         if not found or "rise" not in found or "fall" not in found:
             raise CharError(f"{cell.name}: no run moved input {pin} both ways, so its capacitance is unknown")
         rise, fall = max(found["rise"]) * 1e12, max(found["fall"]) * 1e12
-        data.inputs[pin] = liberty.InputPin(rise, fall, measure.worst({"rise": rise, "fall": fall})[1])
+        data.inputs[pin] = liberty.InputPin(rise, fall, measure.worst({"rise": rise, "fall": fall})[1],
+                                            cell.domains.get(pin, "VDD"))
+
+    # bias pins: held at a supply in operation, no signal
+    for pin, supply in cell.bias.items():
+        data.inputs[pin] = liberty.InputPin(None, None, None, supply)
 
     for output in function.outputs:
-        pin = liberty.OutputPin(_liberty_function(function, output), spec["grid"]["loads_pf"][-1])
+        pin = liberty.OutputPin(_liberty_function(function, output), spec["grid"]["loads_pf"][-1],
+                                power=cell.domains.get(output, "VDD"))
         for arc in plan.arcs(function):
             if arc.pin != output:
                 continue
@@ -242,22 +308,22 @@ def main(corner_names: list, config: Path, jobs: int, update: bool) -> int:
     out = ROOT / "build" / "char"
     try:
         libraries = characterise(config, corner_names, jobs, out)
-        texts = {name: liberty.write(library, GENERATOR) for name, library in libraries.items()}
+        texts = {library.name: liberty.write(library, GENERATOR) for library in libraries.values()}
     except (CharError, measure.MeasureError, netlist.NetlistError, logic.LogicError, ValueError, RuntimeError) as error:
         print(f"esvio char: {error}", file=sys.stderr)
         return 1
     built = ROOT / "build" / "liberty"
     built.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
-        (built / f"esvio_{name}.lib").write_text(text)
+        (built / f"{name}.lib").write_text(text)
         if update:
             (ROOT / "liberty").mkdir(exist_ok=True)
-            (ROOT / "liberty" / f"esvio_{name}.lib").write_text(text)
-    print(f"esvio char: wrote {', '.join(f'build/liberty/esvio_{n}.lib' for n in texts)}")
+            (ROOT / "liberty" / f"{name}.lib").write_text(text)
+    print(f"esvio char: wrote {', '.join(f'build/liberty/{n}.lib' for n in texts)}")
 
     # Verilog delays from the typical Liberty just written
     typical = built / "esvio_typ.lib"
-    if typical.is_file():
+    if "esvio_typ" in texts:
         from ..build import verilog_delays, verilog_text
         parsed, source = verilog_delays(typical)
         for name in configuration(config)["cells"]:

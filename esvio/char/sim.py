@@ -38,6 +38,11 @@ class Cell:
     outputs: list
     supplies: list
     netlist: Path
+    domains: dict = field(default_factory=dict)     # signal pin -> the supply it swings to
+    bias: dict = field(default_factory=dict)        # pin held at a supply -> that supply
+
+    def high(self, corner: Corner, pin: str) -> float:
+        return corner.supply(self.domains.get(pin, "VDD"))
 
 
 def node(port: str) -> str:
@@ -66,7 +71,7 @@ def source_points(point: Point, pin: str, low: float, high: float) -> list:
 
 def deck(cell: Cell, corner: Corner, points: list, options: str, max_step: float) -> str:
     rails = {port: corner.supply(port) for port in cell.supplies}
-    high = corner.vdd
+    rails |= {port: corner.supply(supply) for port, supply in cell.bias.items()}
     lines = [f"* esvio char {cell.name} {corner.name}, {len(points)} points", *corner.models(),
              f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
              f'.include "{cell.netlist.resolve()}"',
@@ -74,7 +79,7 @@ def deck(cell: Cell, corner: Corner, points: list, options: str, max_step: float
     lines += [f"v{node(p)} {node(p)} 0 {volts:.9g}" for p, volts in rails.items()]
     first = points[0]
     for pin in cell.inputs:
-        lines.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl(source_points(first, pin, 0.0, high))})")
+        lines.append(f"v{node(pin)} {node(pin)} 0 pwl({pwl(source_points(first, pin, 0.0, cell.high(corner, pin)))})")
     for pin in cell.outputs:
         lines.append(f"c{node(pin)} {node(pin)} 0 1f")
     lines += [f".option {options}", ".control", "set wr_singlescale", "set wr_vecnames"]
@@ -82,13 +87,13 @@ def deck(cell: Cell, corner: Corner, points: list, options: str, max_step: float
                        *(f"i(v{node(p)})" for p in cell.supplies + cell.inputs)])
     for point in points:
         for pin in cell.inputs:
-            lines.append(f"alter @v{node(pin)}[pwl] = [ {pwl(source_points(point, pin, 0.0, high))} ]")
+            lines.append(f"alter @v{node(pin)}[pwl] = [ {pwl(source_points(point, pin, 0.0, cell.high(corner, pin)))} ]")
         for pin in cell.outputs:
             lines.append(f"alter c{node(pin)} = {point.loads.get(pin, 1e-15):.9g}")
         if point.moved is None:
             lines += ["op", f"wrdata {point.name}.txt {probes}", "destroy all"]
             continue
-        step = min(max_step, point.stop / 1000)
+        step = max(max_step, point.stop / 4000)
         lines += [f"tran {step / 10:.6g} {point.stop:.12g} 0 {step:.6g}",
                   f"wrdata {point.name}.txt {probes}", "destroy all"]
     lines += ["quit", ".endc", ".end"]

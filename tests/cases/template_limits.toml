@@ -213,3 +213,71 @@ set  = {"rating.sg13_lv_pmos.min_length" = 0.125}
 [[case]]
 rule = "grid"
 set  = {"ring.ntap_high" = 7.862}
+
+# Island stack
+
+[[case]]
+rule = "NW.b1"
+set  = {"islands.nwell" = [3.25, 6.605]}
+
+[[case]]
+rule = "NW.f"
+set  = {"islands.nwell" = [3.245, 6.60]}
+
+[[case]]
+rule = "NW.e"
+set  = {"islands.ntap_low" = 3.485}
+
+[[case]]
+rule = "NW.e"
+set  = {"islands.ntap_high" = 6.065, "islands.psd" = [4.00, 5.85]}
+
+[[case]]
+rule = "TGO.b"
+set  = {"islands.oxide" = [4.055, 5.79]}
+
+[[case]]
+rule = "TGO.b"
+set  = {"islands.oxide" = [4.06, 5.795], "islands.psd" = [4.00, 5.855]}
+
+[[case]]
+rule = "TGO.c"
+set  = {"islands.oxide" = [4.06, 5.035], "islands.psd" = [4.00, 5.10]}
+
+[[case]]
+rule = "pSD.d1"
+set  = {"islands.psd" = [3.815, 5.85]}
+
+[[case]]
+rule = "pSD.d1"
+set  = {"islands.psd" = [4.00, 6.035]}
+
+[[case]]
+rule = "pSD.i1"
+set  = {"islands.psd" = [4.005, 5.85]}
+
+[[case]]
+rule = "pSD.i1"
+set  = {"islands.psd" = [4.00, 5.845]}
+
+# VDD band beside an island
+
+[[case]]
+rule = "NW.b"
+set  = {"islands.band.top" = 7.785}
+
+[[case]]
+rule = "NW.e"
+set  = {"islands.band.ntap_high" = 7.245}
+
+[[case]]
+rule = "TGO.b"
+set  = {"islands.band.oxide_top" = 6.975}
+
+[[case]]
+rule = "pSD.i1"
+set  = {"islands.band.psd_top" = 7.025}
+
+[[case]]
+rule = "pSD.d1"
+set  = {"islands.band.psd_top" = 7.215}

@@ -1,0 +1,95 @@
+# ---------------------------------------------------------------------------
+# esvio_level_converter.py  UP to Q and QB at VDDIO, VDDIO island
+# ---------------------------------------------------------------------------
+
+from ..canvas import Canvas, snap
+
+SITES = 28
+CLASS = "CORE"
+BIAS = {"VL": "VDD"}         # VL = VDD in operation, 0 V only while VDD is absent
+PULL_DOWN = (0.60, 1.00)     # MN1, MN2 (L, W)
+LATCH = (0.50, 1.00)         # MP1, MP2
+HOLDER = (0.50, 0.30)        # MP3, gate on VL
+INVERTER = ((0.60, 0.50), (0.50, 1.00))    # MN3, MP4
+
+
+def draw(template):
+    canvas = Canvas(template, "esvio_level_converter", SITES)
+    pitch = template.site
+    clearance = template["islands.side_clearance"]
+    canvas.rails()
+
+    # wells: VDDIO island on the left, VDD band on the right
+    island_left = clearance
+    island_right = snap(canvas.pin_x(13) + 0.59 + 0.27 + 0.81)
+    band_left = snap(island_right + template["islands.nwell_space"])
+    ring_strip = canvas.island(island_left, island_right)
+    canvas.nwell(left=band_left, top=template["islands.band.top"])
+    canvas.rings(n_span=(band_left, canvas.width), n_high=template["islands.band.ntap_high"])
+    canvas.regions(pmos_span=(band_left, canvas.width), short=True)
+    oxide = template["islands.oxide"]
+    band = (template["regions.pmos_oxide"][0], template["islands.band.oxide_top"])
+
+    # island devices: holder, then the cross-coupled pair
+    mp3 = canvas.transistor("pmos", canvas.pin_x(7), *HOLDER, source="left", oxide=oxide)
+    mp1 = canvas.transistor("pmos", canvas.pin_x(10), *LATCH, source="right", oxide=oxide)
+    mp2 = canvas.transistor("pmos", canvas.pin_x(13), *LATCH, source="left", oxide=oxide)
+
+    # pull-downs and the UP inverter
+    mn1 = canvas.transistor("nmos", canvas.pin_x(8), *PULL_DOWN, source="left")
+    mn2 = canvas.transistor("nmos", canvas.pin_x(13), *PULL_DOWN, source="left")
+    mn3 = canvas.transistor("nmos", canvas.pin_x(24), *INVERTER[0], source="left")
+    mp4 = canvas.transistor("pmos", canvas.pin_x(24), *INVERTER[1], source="left", oxide=band)
+    for device in (mn1, mn2, mn3):
+        canvas.to_rail(device.source, "VSS")
+    canvas.to_rail(mp4.source, "VDD")
+
+    # VDDIO: sources to the island ring's strip, and up to the Metal3 pin
+    strip_y = ring_strip.centre[1]
+    holder_source = mp3.source.centre[0]
+    canvas.vertical(holder_source, mp3.source.bottom, strip_y, mp3.source.right - mp3.source.left)
+    canvas.metal1(mp1.source.left, mp1.source.bottom, mp2.source.right, strip_y)
+    pin_y = template["metal3.vddio_offsets"][0]
+    canvas.via1(holder_source, pin_y)
+    canvas.via2(holder_source, pin_y)
+    canvas.supply_pin("VDDIO")
+
+    # Q: holder and MP1 drains, down to MN1, and under the pair to MP2's gate
+    q_x = canvas.pin_x(9)
+    below = snap((template["islands.ntap_low"] + template["ring.width"] / 2))
+    canvas.horizontal(mp3.drain.centre[1], mp3.drain.left, mp1.drain.right)
+    q = canvas.vertical(q_x, mn1.drain.bottom, mp1.drain.top)
+    canvas.path([(q_x, below), (mp2.gate.centre[0], below), (mp2.gate.centre[0], mp2.gate.top)])
+
+    # QB: MP2 drain down to MN2, and over Metal2 to MP1's gate
+    qb_x = canvas.pin_x(14)
+    qb = canvas.vertical(qb_x, mn2.drain.bottom, mp2.drain.top)
+    hop = snap((mp2.drain.bottom + mp2.drain.top) / 2)
+    canvas.via1(qb_x, hop)
+    canvas.via1(mp1.gate.centre[0], mp1.gate.centre[1])
+    canvas.path2([(qb_x, hop), (mp1.gate.centre[0], hop), (mp1.gate.centre[0], mp1.gate.centre[1])])
+
+    # UP: MN2 gate over Metal2 to the inverter, whose input strip is the pin
+    up_x = canvas.pin_x(24)
+    up = canvas.vertical(up_x, mn3.gate.bottom, mp4.gate.top)
+    canvas.via1(mn2.gate.centre[0], mn2.gate.centre[1])
+    canvas.via1(up_x, mn2.gate.centre[1])
+    canvas.path2([(mn2.gate.centre[0], mn2.gate.centre[1]), (up_x, mn2.gate.centre[1])])
+
+    # UPB: inverter drains, over Metal2 under the gates to MN1's gate
+    upb_x = canvas.pin_x(25)
+    canvas.vertical(upb_x, mn3.drain.bottom, mp4.drain.top)
+    low = snap(mn1.drain.bottom + 0.45)
+    canvas.via1(upb_x, low)
+    canvas.via1(mn1.gate.centre[0], mn1.gate.centre[1])
+    canvas.path2([(upb_x, low), (mn1.gate.centre[0], low), (mn1.gate.centre[0], mn1.gate.centre[1])])
+
+    # VL: the holder's gate
+    vl_x = canvas.pin_x(7)
+    vl = canvas.vertical(vl_x, snap(template["wells.nwell_edge"] + 0.05), mp3.gate.top)
+
+    canvas.pin("UP", up, "INPUT")
+    canvas.pin("VL", vl, "INPUT")
+    canvas.pin("Q", q, "OUTPUT")
+    canvas.pin("QB", qb, "OUTPUT")
+    return canvas

@@ -25,8 +25,9 @@ The tests run the project's unit tests on a fresh build:
 
     make test
 
-`make char` characterises the cells into Liberty (`esvio char --corners
-typ,slow`), `make block` places and routes the demonstrator esvio_port4 with
+`make char` characterises the cells into Liberty, at the two corners of
+`signoff/esvio.toml` (VDDIO at VDD) and the twelve of `signoff/esvio_io.toml`
+(each VDDIO mode at typ and at slow at both temperature ends), `make block` places and routes the demonstrator esvio_port4 with
 OpenROAD-flow-scripts (`doc/block.rst`), and `make signoff` characterises and
 then runs the sign-off of the row cells on what was just built and prints the
 pending list. `.ci/run` installs, tests, characterises, builds the block and
@@ -43,10 +44,11 @@ The table lists the cells built so far. Areas are from the drawn layouts.
 | esvio_tiehi, esvio_tielo | hv tie-high, tie-low | 7 | 28.224 |
 | esvio_inv_1 | hv inverter | 7 | 28.224 |
 | esvio_buf_1 | hv buffer | 11 | 44.352 |
+| esvio_level_converter | UP (VDD) to Q and QB (VDDIO), VDDIO island | 28 | 112.896 |
 
 Views: GDS in `build/gds/esvio_core.gds`; LEF, CDL and Verilog in `lef/`,
-`cdl/` and `verilog/`; Liberty per corner in `liberty/esvio_typ.lib` and
-`liberty/esvio_slow.lib`. These are generated (`make views`), and each says
+`cdl/` and `verilog/`; Liberty per corner in `liberty/esvio_typ.lib`,
+`liberty/esvio_slow.lib` and `liberty/esvio_io_CORNER.lib`. These are generated (`make views`), and each says
 so in its first line. Schematics in `cells/` are written as source and never
 derived from the layout.
 
@@ -74,8 +76,9 @@ The project needs these tools on PATH: `signoff`, KLayout, Magic, Netgen,
 ngspice 45, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 
 `signoff` is the project's sign-off command. It is configured in
-`signoff/esvio.toml`, which includes the locked limits in
-`signoff/esvio.limits.toml`. Its last line is the verdict, and only
+`signoff/esvio.toml` and `signoff/esvio_io.toml`, which include the locked
+limits in `signoff/esvio.limits.toml` and `signoff/esvio_io.limits.toml`
+and share the cell list of `signoff/cells.toml`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. Everything not yet met, and every part of the
 plan not yet built, is listed in `signoff/pending`.
 
