@@ -76,20 +76,28 @@ current density limits and sheet resistances of the kit's technology LEF
 4 Results
 =========
 
-The figures below come from ``make block`` on the tree of commit a730918,
+The figures below come from ``make block`` on the tree of commit 3e9f316,
 on this machine with 8 cores.
 
 ====================================== ==============================
 Figure                                 Value
 ====================================== ==============================
-Die                                    57.60 µm × 50.40 µm
-Instances in the final DEF             118 (4 esvio_inv_1, 1 esvio_buf_1,
-                                       1 each tie, 22 taps, 89 fillers)
-Tap pitch in a row                     12 to 24 sites
-Flow time (OpenROAD steps, summed)     7 s
-Flow time (make block, wall)           50 s
-routed check                           DRC clean, LVS 16 devices match
+Die                                    69.12 µm × 67.20 µm
+Instances in the final DEF             178 (4 esvio_inv_1,
+                                       4 esvio_level_converter,
+                                       1 esvio_buf_1, 5 esvio_tiehi,
+                                       1 esvio_tielo, 21 taps,
+                                       142 fillers)
+Tap pitch in a row                     20 to 40 sites
+Flow time (OpenROAD steps, summed)     11 s
+Flow time (make block, wall)           51 s
+routed check                           DRC clean, LVS 52 devices match
 ====================================== ==============================
+
+The flow's repair_tie_fanout gives each load of a tie its own copy, so the
+one esvio_tiehi of the netlist that holds VL becomes four, one per converter.
+The converters take VDDIO from the Metal3 stripes through their pins, which
+the routed LVS confirms.
 
 The resizer would remove esvio_buf_1 because its load is light, so
 ``block/keep.tcl`` marks it dont_touch after joining its supplies, which the

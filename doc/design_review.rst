@@ -6,10 +6,11 @@
 esvio design review
 ===================
 
-The library's design was reviewed before any part was built, again by a
-second reading of the plan, and once more for the changes of
-``doc/amendments.rst``. This document lists every finding with its failing
-case, its severity, the fix, and the test or run that covers it. A finding
+The plan came with a review of its own, made before any part was built. A
+second reading of the plan filed five more cases, and the changes of
+``doc/amendments.rst`` went through a review of their own. This document
+lists every finding with its failing case, its severity, the fix, and the
+test or run that covers it. A finding
 whose part does not exist yet says so and stands in ``signoff/pending``.
 
 1 First review of the plan
@@ -200,8 +201,9 @@ case stands in ``signoff/pending``.
 3 Review of the plan changes
 ============================
 
-The changes of ``doc/amendments.rst`` (sections 2 to 7) were reviewed by a
-reader who saw only the requirements and the changes. The reviewer ran small
+The changes of ``doc/amendments.rst`` (sections 2 to 7) went to a reader who
+saw only the requirements and the changes, and who looked for concrete
+failing cases. The reviewer ran small
 DC cases of one to four hv devices with the kit's models (kept in
 ``studies/design_review``) and reasoned the rest. Device sizes in those runs
 are assumptions, because the cells are not drawn. Each finding changed the
@@ -310,7 +312,6 @@ amendment it names. The table gives each finding and its coverage.
    * - C15
      - A lone esvio_fill_1 breaks NW.a.
      - minor
-     - None needed and no rule is waived: a filler always stands between
-       other cells, and signoff's drc lays each filler between the smallest
-       gated cells.
+     - None needed: a filler always stands between other cells, and
+       signoff's drc lays each filler between the smallest gated cells.
      - ``signoff run signoff/esvio.toml``, drc and abutment of esvio_fill_1.

@@ -356,20 +356,19 @@ class Canvas:
         tall = max(side, snap(area / side + 0.0049))
         return self.rect(layer, x - side / 2, y - tall / 2, x + side / 2, y + tall / 2)
 
+    def _via(self, cut, below, above, rule, x, y) -> Rect:
+        """A cut with pads on both metals that meet the end-cap enclosures on every side."""
+        half = self.r(f"{rule}.a") / 2
+        side = 2 * (half + self.r(f"{rule}.c1"))
+        self.rect(cut, x - half, y - half, x + half, y + half)
+        self._pad(below, x, y, side, self.r("M1.d" if below == "Metal1" else "Mn.d"))
+        return self._pad(above, x, y, side, self.r("Mn.d"))
+
     def via1(self, x, y) -> Rect:
-        """Via1 with Metal1 and Metal2 pads that meet the end-cap enclosures on every side."""
-        half = self.r("V1.a") / 2
-        side = 2 * (half + self.r("V1.c1"))
-        self.rect("Via1", x - half, y - half, x + half, y + half)
-        self._pad("Metal1", x, y, side, self.r("M1.d"))
-        return self._pad("Metal2", x, y, side, self.r("Mn.d"))
+        return self._via("Via1", "Metal1", "Metal2", "V1", x, y)
 
     def via2(self, x, y) -> Rect:
-        half = self.r("Vn.a") / 2
-        side = 2 * (half + self.r("Vn.c1"))
-        self.rect("Via2", x - half, y - half, x + half, y + half)
-        self._pad("Metal2", x, y, side, self.r("Mn.d"))
-        return self._pad("Metal3", x, y, side, self.r("Mn.d"))
+        return self._via("Via2", "Metal2", "Metal3", "Vn", x, y)
 
     def path2(self, points, width=None) -> list:
         """Metal2 along a Manhattan path."""

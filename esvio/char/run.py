@@ -122,9 +122,24 @@ def characterise(config: Path, corner_names: list, jobs: int, out: Path, update:
         return waves
 
     # probes: the slowest point of each arc, in a long run, sets how long every run lasts
+    # a cell's runs depend only on the corner's process, temperature and the
+    # voltages of its own ports, so corners that differ in nothing else share them
+    owner = {}
+    for corner in chosen:
+        for name in names:
+            key = (name, same_runs(cells[name], corner))
+            owner.setdefault(key, corner)
+    runs_of = {(name, corner.name): owner[name, same_runs(cells[name], corner)].name
+               for corner in chosen for name in names}
+    for (name, corner_name), source in runs_of.items():
+        if source != corner_name:
+            progress(f"esvio char: {name} at {corner_name}: the runs of {source}, which differs in no voltage of the cell")
+
     probes, work = {}, []
     for corner in chosen:
         for name in names:
+            if runs_of[name, corner.name] != corner.name:
+                continue
             found = plan.probe_points(functions[name], spec)
             probes[name, corner.name] = found
             if found:
@@ -148,6 +163,8 @@ def characterise(config: Path, corner_names: list, jobs: int, out: Path, update:
     planned = {}
     for corner in chosen:
         for name in names:
+            if runs_of[name, corner.name] != corner.name:
+                continue
             timing = plan.timing_points(functions[name], spec, settle.get((name, corner.name), 0.0))
             rests = plan.rest_points(functions[name], spec) if cells[name].supplies else []
             planned[name, corner.name] = (timing, rests)
@@ -165,11 +182,19 @@ def characterise(config: Path, corner_names: list, jobs: int, out: Path, update:
             {port: corner.supply(port) for port in _supply_names(cells)},
             spec["grid"]["slews_ns"], spec["grid"]["loads_pf"], spec["thresholds"])
         for name in names:
-            timing, rests = planned[name, corner.name]
+            source = runs_of[name, corner.name]
+            timing, rests = planned[name, source]
             library.cells.append(assemble(cells[name], functions[name], corner, spec, timing, rests,
-                                          lambda key, n=name, c=corner.name: waves[n, c, key]))
+                                          lambda key, n=name, c=source: waves[n, c, key]))
         libraries[corner.name] = library
     return libraries
+
+
+def same_runs(cell: Cell, corner: Corner) -> tuple:
+    """What a cell's runs at a corner depend on."""
+    volts = tuple(sorted((port, corner.supply(port)) for port in cell.supplies))
+    held = tuple(sorted((port, corner.supply(supply)) for port, supply in cell.bias.items()))
+    return (corner.process, corner.temp, corner.res, corner.cap, volts, held)
 
 
 def domains(circuit, pins) -> dict:
@@ -181,20 +206,19 @@ def domains(circuit, pins) -> dict:
         if gated:
             found[pin] = gated[0]
             continue
-        seen, todo = {pin}, [pin]
-        while todo:
-            net = todo.pop()
+        seen, queue = {pin}, [pin]
+        while queue and pin not in found:
+            net = queue.pop()
             for d in circuit.devices:
                 if d.kind != "pmos" or net not in (d.drain, d.source):
                     continue
                 other = d.source if net == d.drain else d.drain
-                if other in SUPPLY_TYPES and SUPPLY_TYPES[other] == "primary_power":
+                if SUPPLY_TYPES.get(other) == "primary_power":
                     found[pin] = other
-                    todo = []
                     break
                 if other not in seen:
                     seen.add(other)
-                    todo.append(other)
+                    queue.append(other)
         found.setdefault(pin, "VDD")
     return found
 
