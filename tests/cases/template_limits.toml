@@ -281,3 +281,41 @@ set  = {"islands.band.psd_top" = 7.025}
 [[case]]
 rule = "pSD.d1"
 set  = {"islands.band.psd_top" = 7.215}
+
+# Further limits of the vertical stack
+
+[[case]]
+rule = "M1.c1"
+set  = {"rails.width" = 0.465}
+
+[[case]]
+rule = "pSD.a"
+set  = {"implants.psd_high" = [2.68, 2.985]}
+
+[[case]]
+rule = "pSD.b"
+set  = {"implants.psd_pmos" = [3.345, 7.30]}
+
+[[case]]
+rule = "Act.b"
+set  = {"ring.ntap_high" = 8.30}
+
+[[case]]
+rule = "TGO.c"
+set  = {"regions.pmos_oxide" = [4.06, 5.035], "implants.psd_pmos" = [4.00, 5.10]}
+
+[[case]]
+rule = "NW.c1"
+set  = {"islands.nwell" = [3.785, 6.60]}
+
+[[case]]
+rule = "TGO.c"
+set  = {"islands.band.oxide_top" = 5.035}
+
+[[case]]
+rule = "rating"
+set  = {"rating.sg13_hv_pmos.settled" = 3.635}
+
+[[case]]
+rule = "rating"
+set  = {"rating.sg13_lv_nmos.settled" = 1.655}
