@@ -91,6 +91,17 @@ absent. It is an input in the LEF, CDL, Verilog and Liberty views, but it
 enters no function, and signoff holds it at VDD (``bias``) instead of driving
 it as a signal.
 
+1.7 Sign-off configurations
+---------------------------
+
+signoff's routed check needs every cell of the demonstrator listed in the
+configuration that judges it, and the demonstrator holds every row cell. So
+both ``signoff/esvio.toml`` and ``signoff/esvio_io.toml`` judge every row
+cell, through the shared ``signoff/cells.toml``, and not only the cells with
+a VDDIO pin in the second. ``esvio char`` simulates a cell once for corners
+that differ in no voltage of its ports, so the core cells cost three runs of
+the esvio_io corners and not twelve.
+
 2 Predriver without VDDL
 ========================
 
