@@ -264,6 +264,13 @@ class Canvas:
             low, high = self.t["implants.psd_pmos"]
             self.rect("pSD", left + inset, low, right - inset, self.t["islands.band.psd_top"] if short else high)
 
+    def frame(self):
+        """Rails, VDD band, both rings and both device regions over the whole width."""
+        self.rails()
+        self.nwell()
+        self.rings()
+        self.regions()
+
     def island(self, left: float, right: float) -> Rect:
         """A supply island: NWell, its own ntap1 ring with contacts on the upper
         bar under a Metal1 strip, oxide and pSD. Returns the Metal1 strip; the
@@ -338,14 +345,16 @@ class Canvas:
         self.drawing.devices.append(device)
         return device
 
-    def path(self, points, width=None) -> list:
-        """Metal1 along a Manhattan path of (x, y) points."""
-        half = (width or self.t["pins.metal1_width"]) / 2
+    def path(self, points, width=None, layer="Metal1") -> list:
+        """Wire along a Manhattan path of (x, y) points, Metal1 at the pin width unless told."""
+        default = self.t["pins.metal1_width"] if layer == "Metal1" else self.r("Mn.a")
+        half = (width or default) / 2
         pieces = []
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
             if x0 != x1 and y0 != y1:
                 raise ValueError(f"{self.name}: path step {(x0, y0)} to {(x1, y1)} is not Manhattan")
-            pieces.append(self.metal1(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+            pieces.append(self.rect(layer, min(x0, x1) - half, min(y0, y1) - half,
+                                    max(x0, x1) + half, max(y0, y1) + half))
         return pieces
 
     def metal2(self, left, bottom, right, top) -> Rect:
@@ -369,16 +378,6 @@ class Canvas:
 
     def via2(self, x, y) -> Rect:
         return self._via("Via2", "Metal2", "Metal3", "Vn", x, y)
-
-    def path2(self, points, width=None) -> list:
-        """Metal2 along a Manhattan path."""
-        half = (width or self.r("Mn.a")) / 2
-        pieces = []
-        for (x0, y0), (x1, y1) in zip(points, points[1:]):
-            if x0 != x1 and y0 != y1:
-                raise ValueError(f"{self.name}: path step {(x0, y0)} to {(x1, y1)} is not Manhattan")
-            pieces.append(self.metal2(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
-        return pieces
 
     def supply_pin(self, net: str) -> Rect:
         """The net's Metal3 pin across the cell on its fixed track."""

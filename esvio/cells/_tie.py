@@ -13,10 +13,7 @@ def draw_tie(template, name, output, high):
     """Tie-high: the PMOS drives the output, its gate held low by an NMOS
     whose gate is the output. Tie-low is the mirror image."""
     canvas = Canvas(template, name, SITES)
-    canvas.rails()
-    canvas.nwell()
-    canvas.rings()
-    canvas.regions()
+    canvas.frame()
 
     gate_x = canvas.pin_x(3)
     left_x, right_x = canvas.pin_x(2), canvas.pin_x(4)

@@ -12,10 +12,7 @@ SECOND = ((0.60, 1.00), (0.50, 2.50))
 
 def draw(template):
     canvas = Canvas(template, "esvio_buf_1", SITES)
-    canvas.rails()
-    canvas.nwell()
-    canvas.rings()
-    canvas.regions()
+    canvas.frame()
 
     # first stage
     first_x = canvas.pin_x(3)

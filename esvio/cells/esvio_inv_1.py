@@ -12,10 +12,7 @@ PMOS = (0.50, 2.50)
 
 def draw(template):
     canvas = Canvas(template, "esvio_inv_1", SITES)
-    canvas.rails()
-    canvas.nwell()
-    canvas.rings()
-    canvas.regions()
+    canvas.frame()
 
     # devices
     gate_x = canvas.pin_x(3)

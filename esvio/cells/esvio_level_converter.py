@@ -11,17 +11,20 @@ PULL_DOWN = (0.60, 1.00)     # MN1, MN2 (L, W)
 LATCH = (0.50, 1.00)         # MP1, MP2
 HOLDER = (0.50, 0.30)        # MP3, gate on VL
 INVERTER = ((0.60, 0.50), (0.50, 1.00))    # MN3, MP4
+UPB_RISE = 0.45              # UPB's Metal2 run above MN1's drain landing, clear of UP's
 
 
 def draw(template):
     canvas = Canvas(template, "esvio_level_converter", SITES)
-    pitch = template.site
     clearance = template["islands.side_clearance"]
     canvas.rails()
 
     # wells: VDDIO island on the left, VDD band on the right
     island_left = clearance
-    island_right = snap(canvas.pin_x(13) + 0.59 + 0.27 + 0.81)
+    rule = canvas.r
+    finger = LATCH[0] / 2 + rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c")
+    ring = template["ring.ntap_side_inset"] + template["ring.width"] + rule("TGO.b")
+    island_right = snap(canvas.pin_x(13) + finger + rule("TGO.a") + ring)
     band_left = snap(island_right + template["islands.nwell_space"])
     ring_strip = canvas.island(island_left, island_right)
     canvas.nwell(left=band_left, top=template["islands.band.top"])
@@ -67,22 +70,22 @@ def draw(template):
     hop = snap((mp2.drain.bottom + mp2.drain.top) / 2)
     canvas.via1(qb_x, hop)
     canvas.via1(mp1.gate.centre[0], mp1.gate.centre[1])
-    canvas.path2([(qb_x, hop), (mp1.gate.centre[0], hop), (mp1.gate.centre[0], mp1.gate.centre[1])])
+    canvas.path([(qb_x, hop), (mp1.gate.centre[0], hop), (mp1.gate.centre[0], mp1.gate.centre[1])], layer="Metal2")
 
     # UP: MN2 gate over Metal2 to the inverter, whose input strip is the pin
     up_x = canvas.pin_x(24)
     up = canvas.vertical(up_x, mn3.gate.bottom, mp4.gate.top)
     canvas.via1(mn2.gate.centre[0], mn2.gate.centre[1])
     canvas.via1(up_x, mn2.gate.centre[1])
-    canvas.path2([(mn2.gate.centre[0], mn2.gate.centre[1]), (up_x, mn2.gate.centre[1])])
+    canvas.path([(mn2.gate.centre[0], mn2.gate.centre[1]), (up_x, mn2.gate.centre[1])], layer="Metal2")
 
     # UPB: inverter drains, over Metal2 under the gates to MN1's gate
     upb_x = canvas.pin_x(25)
     canvas.vertical(upb_x, mn3.drain.bottom, mp4.drain.top)
-    low = snap(mn1.drain.bottom + 0.45)
+    low = snap(mn1.drain.bottom + UPB_RISE)
     canvas.via1(upb_x, low)
     canvas.via1(mn1.gate.centre[0], mn1.gate.centre[1])
-    canvas.path2([(upb_x, low), (mn1.gate.centre[0], low), (mn1.gate.centre[0], mn1.gate.centre[1])])
+    canvas.path([(upb_x, low), (mn1.gate.centre[0], low), (mn1.gate.centre[0], mn1.gate.centre[1])], layer="Metal2")
 
     # VL: the holder's gate
     vl_x = canvas.pin_x(7)

@@ -88,16 +88,16 @@ def crossing(time, volts, level, rising: bool, window=(None, None), what="signal
     """The last crossing in the window. A window with no crossing fails."""
     found = crossings(time, volts, level, rising)
     low, high = window
-    inside = found[((low is None) | (found >= (low if low is not None else 0))) &
-                   ((high is None) | (found <= (high if high is not None else 0)))]
-    if inside.size == 0:
-        raise MeasureError(f"{what} never crosses {level:.4g} V {'rising' if rising else 'falling'}"
-                           f" between {_ns(low)} and {_ns(high)}")
-    return float(inside[-1])
-
-
-def _ns(value):
-    return "the start" if value is None else ("the end" if value == np.inf else f"{value * 1e9:.4g} ns")
+    if low is not None:
+        found = found[found >= low]
+    if high is not None:
+        found = found[found <= high]
+    if found.size == 0:
+        start = "the start" if low is None else f"{low * 1e9:.4g} ns"
+        end = "the end" if high is None else f"{high * 1e9:.4g} ns"
+        raise MeasureError(f"{what} never crosses {level:.4g} V {'rising' if rising else 'falling'} "
+                           f"between {start} and {end}")
+    return float(found[-1])
 
 
 @dataclass(frozen=True)
@@ -125,7 +125,7 @@ def edge_timing(waves: Waves, input_name: str, output_name: str, input_rising: b
         raise MeasureError(f"{waves.source}: {output_name} ends at {vout[-1]:.4g} V, not within "
                            f"{settle * 100:g}% of {final:.4g} V")
     start = crossing(t, vin, in_low + thresholds.delay * (in_high - in_low), input_rising, what=input_name)
-    middle = crossing(t, vout, low + thresholds.delay * swing, output_rising, (start - _reach(t), None), output_name)
+    middle = crossing(t, vout, low + thresholds.delay * swing, output_rising, what=output_name)
     lower = crossing(t, vout, low + thresholds.slew_low * swing, output_rising, what=output_name)
     upper = crossing(t, vout, low + thresholds.slew_high * swing, output_rising, what=output_name)
     return {"delay": middle - start, "slew": abs(upper - lower)}
@@ -142,10 +142,6 @@ def settling(waves: Waves, name: str, rails: tuple, share: float, after: float) 
     last = t[away[-1] + 1] if away.size and away[-1] + 1 < t.size else t[0]
     return max(0.0, float(last - after))
 
-
-def _reach(time):
-    """How far before the input's crossing an output crossing still counts (a fast, overlapping edge)."""
-    return float(time[-1] - time[0])
 
 
 def charge(waves: Waves, column: str, window=(None, None)) -> float:

@@ -36,7 +36,7 @@ def settings(path: Path = SETTINGS) -> dict:
         raise CharError(f"{path} does not exist")
     data = tomllib.loads(path.read_text())
     for section, keys in (("grid", ("slews_ns", "loads_pf")), ("thresholds", ("delay", "slew_low", "slew_high")),
-                          ("run", ("lead_ns", "settle_ns", "settle_ns_per_pf", "settle_share", "max_step_ps",
+                          ("run", ("lead_ns", "settle_ns", "settle_ns_per_pf", "settle_share", "max_step_ps", "run_steps",
                                    "points_per_batch", "options", "current_floor_a", "probe_ns", "probe_factor")),
                           ("pick", ("capacitance_slew", "capacitance_load", "verilog_slew", "verilog_load"))):
         for key in keys:
@@ -99,7 +99,7 @@ def characterise(config: Path, corner_names: list, jobs: int, out: Path, update:
         cells[name] = Cell(name, ports, function.inputs, function.outputs, supplies, nets[name],
                            domains(schematic, function.inputs + function.outputs), held)
         functions[name] = function
-    options, step = spec["run"]["options"], spec["run"]["max_step_ps"] * 1e-12
+    options, step, steps = spec["run"]["options"], spec["run"]["max_step_ps"] * 1e-12, spec["run"]["run_steps"]
 
     def run_all(work):
         """{(cell, corner, point): Waves}, one ngspice process per batch, one per core at a time."""
@@ -109,7 +109,7 @@ def characterise(config: Path, corner_names: list, jobs: int, out: Path, update:
 
         def one(item):
             name, corner, batch, folder = item
-            return name, corner, len(batch), run_batch(cells[name], corner, batch, folder, options, step)
+            return name, corner, len(batch), run_batch(cells[name], corner, batch, folder, options, step, steps)
 
         counted = {}
         with ThreadPoolExecutor(max_workers=jobs) as pool:

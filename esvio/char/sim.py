@@ -69,7 +69,7 @@ def source_points(point: Point, pin: str, low: float, high: float) -> list:
     return [(0, first), (point.start, first), (point.start + point.ramp, last), (point.start + point.ramp + 1, last)]
 
 
-def deck(cell: Cell, corner: Corner, points: list, options: str, max_step: float) -> str:
+def deck(cell: Cell, corner: Corner, points: list, options: str, max_step: float, steps: int) -> str:
     rails = {port: corner.supply(port) for port in cell.supplies}
     rails |= {port: corner.supply(supply) for port, supply in cell.bias.items()}
     lines = [f"* esvio char {cell.name} {corner.name}, {len(points)} points", *corner.models(),
@@ -93,7 +93,7 @@ def deck(cell: Cell, corner: Corner, points: list, options: str, max_step: float
         if point.moved is None:
             lines += ["op", f"wrdata {point.name}.txt {probes}", "destroy all"]
             continue
-        step = max(max_step, point.stop / 4000)
+        step = max(max_step, point.stop / steps)
         lines += [f"tran {step / 10:.6g} {point.stop:.12g} 0 {step:.6g}",
                   f"wrdata {point.name}.txt {probes}", "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -104,7 +104,8 @@ def columns(cell: Cell) -> list:
     return [*(f"v({node(p)})" for p in cell.inputs + cell.outputs), *(f"i(v{node(p)})" for p in cell.supplies + cell.inputs)]
 
 
-def run_batch(cell: Cell, corner: Corner, points: list, folder: Path, options: str, max_step: float) -> dict:
+def run_batch(cell: Cell, corner: Corner, points: list, folder: Path, options: str, max_step: float,
+              steps: int) -> dict:
     """Run one ngspice process on the points; {point name: Waves}."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
@@ -112,7 +113,7 @@ def run_batch(cell: Cell, corner: Corner, points: list, folder: Path, options: s
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "batch.sp").write_text(deck(cell, corner, points, options, max_step))
+    (folder / "batch.sp").write_text(deck(cell, corner, points, options, max_step, steps))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "batch.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)

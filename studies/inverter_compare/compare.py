@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from esvio import kit                                      # noqa: E402
 from esvio.char import measure                             # noqa: E402
 from esvio.char.corners import Corner, corners             # noqa: E402
+from esvio.char.run import settings                       # noqa: E402
 from esvio.char.sim import Cell, Point, run_batch          # noqa: E402
 
 SLEW, LOAD = 0.1e-9, 10e-15          # 20% to 80% input transition, output load
@@ -46,7 +47,7 @@ def edges(cell: Cell, corner: Corner, tag: str) -> dict:
     ramp, start = SLEW / 0.6, 20e-12
     points = [Point(f"{tag}_{'r' if rising else 'f'}", {"A": 0 if rising else 1}, "A", SLEW, {"Y": LOAD},
                     ramp, start, start + ramp + 3e-9) for rising in (True, False)]
-    waves = run_batch(cell, corner, points, OUT / tag, OPTIONS, 1e-12)
+    waves = run_batch(cell, corner, points, OUT / tag, OPTIONS, 1e-12, settings()["run"]["run_steps"])
     found = {}
     for point in points:
         w = waves[point.name]

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from esvio import kit                                      # noqa: E402
 from esvio.char import measure                             # noqa: E402
 from esvio.char.corners import Corner, corners             # noqa: E402
+from esvio.char.run import settings                       # noqa: E402
 from esvio.char.sim import Cell, Point, run_batch          # noqa: E402
 
 SLEW, LOAD = 0.1e-9, 50e-15
@@ -44,7 +45,7 @@ def measured(cell: Cell, corner: Corner, tag: str, inp: str, out: str) -> dict:
     ramp, start = SLEW / 0.6, 20e-12
     points = [Point(f"{tag}_{'r' if rising else 'f'}", {inp: 0 if rising else 1}, inp, SLEW, {out: LOAD},
                     ramp, start, start + ramp + WINDOW) for rising in (True, False)]
-    waves = run_batch(cell, corner, points, OUT / tag, OPTIONS, 2e-12)
+    waves = run_batch(cell, corner, points, OUT / tag, OPTIONS, 2e-12, settings()["run"]["run_steps"])
     found, energy = {}, 0.0
     for point in points:
         w = waves[point.name]
