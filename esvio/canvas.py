@@ -15,6 +15,8 @@ from .template import Template
 PRIMS = pdk.tech.primitives
 DEVICE = {"nmos": PRIMS["sg13g2_hv_nmos"], "pmos": PRIMS["sg13g2_hv_pmos"]}
 MODEL = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+THIN_DEVICE = {"nmos": PRIMS["sg13g2_lv_nmos"], "pmos": PRIMS["sg13g2_lv_pmos"]}
+THIN_MODEL = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 TEXT_DATATYPE = 25
 BOUNDARY = (189, 0)
 
@@ -39,6 +41,19 @@ class Rect:
     def centre(self):
         return ((self.left + self.right) / 2, (self.bottom + self.top) / 2)
 
+    def space(self, other: "Rect") -> float:
+        """Least of the two axis gaps, 0 where the rectangles overlap or touch."""
+        dx = max(other.left - self.right, self.left - other.right, 0.0)
+        dy = max(other.bottom - self.top, self.bottom - other.top, 0.0)
+        return max(dx, dy)
+
+    def grown(self, margin: float) -> "Rect":
+        return Rect(self.left - margin, self.bottom - margin, self.right + margin, self.top + margin)
+
+    def holds(self, other: "Rect") -> bool:
+        return (self.left <= other.left + 1e-9 and self.bottom <= other.bottom + 1e-9
+                and other.right <= self.right + 1e-9 and other.top <= self.top + 1e-9)
+
 
 @dataclass
 class Device:
@@ -52,6 +67,9 @@ class Device:
     width: float
     source_diffusion: Rect | None = None
     drain_diffusion: Rect | None = None
+    model: str = ""
+    activ: Rect | None = None
+    channel: Rect | None = None
 
 
 @dataclass
@@ -94,6 +112,7 @@ class Canvas:
         self.layout = pdk.layoutfab.new_layout()
         self.drawing = Drawing(name, self.width, self.height)
         self.r = kit.rule
+        self.oxides = []
 
     # Primitives
 
@@ -265,16 +284,49 @@ class Canvas:
         low, high = t[f"regions.{kind}_oxide"]
         return Rect(left + inset, low, right - inset, high)
 
-    def regions(self, kinds=("nmos", "pmos"), pmos_span: tuple | None = None):
-        """Oxide of each device region and the PMOS pSD band."""
+    def regions(self, kinds=("nmos", "pmos"), pmos_span: tuple | None = None, thin: tuple | None = None):
+        """Oxide of each device region and the PMOS pSD band.
+
+        thin (left, right) keeps that stretch of the NMOS region free of
+        ThickGateOx for lv devices; the oxide on either side of it must still
+        be TGO.f wide.
+        """
         for kind in kinds:
             box = self.oxide_box(kind, pmos_span if kind == "pmos" else None)
-            self.rect("ThickGateOx", box.left, box.bottom, box.right, box.top)
+            pieces = [(box.left, box.right)]
+            if kind == "nmos" and thin is not None:
+                left, right = thin
+                if not box.left < left < right < box.right or right - left < self.r("TGO.e"):
+                    raise ValueError(f"{self.name}: thin stretch {thin} does not lie inside the NMOS oxide "
+                                     f"{box.left:g} to {box.right:g} um, at least TGO.e wide")
+                pieces = [(box.left, left), (right, box.right)]
+            for left, right in pieces:
+                if right - left < self.r("TGO.f") - 1e-9:
+                    if right - left > 1e-9:
+                        raise ValueError(f"{self.name}: ThickGateOx from {left:g} to {right:g} um is "
+                                         f"narrower than TGO.f")
+                    continue
+                self.oxide(left, box.bottom, right, box.top)
         if "pmos" in kinds:
             left, right = pmos_span if pmos_span else (0.0, self.width)
             inset = self.t["ring.ntap_side_inset"] + self.t["ring.width"] + self.r("pSD.d1")
             low, high = self.t["implants.psd_pmos"]
             self.rect("pSD", left + inset, low, right - inset, high)
+
+    def oxide(self, left, bottom, right, top) -> Rect:
+        """ThickGateOx, kept TGO.b from the diffusion and TGO.d from the gates of lv devices."""
+        box = Rect(left, bottom, right, top)
+        for device in self.drawing.devices:
+            if device.model in THIN_MODEL.values():
+                self._clear_of_oxide(device, box)
+        self.oxides.append(box)
+        return self.rect("ThickGateOx", left, bottom, right, top)
+
+    def _clear_of_oxide(self, device, box):
+        for shape, rule in ((device.activ, "TGO.b"), (device.channel, "TGO.d")):
+            if shape.space(box) < self.r(rule) - 1e-9:
+                raise ValueError(f"{self.name}: {device.model} at x = {device.gate.centre[0]:g} um lies "
+                                 f"{shape.space(box):.3f} um from ThickGateOx {box}, closer than {rule}")
 
     def frame(self):
         """Rails, VDD band, both rings and both device regions over the whole width."""
@@ -283,11 +335,14 @@ class Canvas:
         self.rings()
         self.regions()
 
-    def island(self, left: float, right: float) -> Rect:
+    def island(self, left: float, right: float, thin: bool = False) -> Rect:
         """A supply island: NWell, its own ntap1 ring with contacts on the upper
         bar under a Metal1 strip, oxide and pSD. Returns the Metal1 strip; the
-        cell ties it to the island's supply."""
+        cell ties it to the island's supply. A thin island (VDDL) holds lv
+        devices and no oxide."""
         t, ring = self.t, self.t["ring.width"]
+        if thin and not t["islands.lv_outside_oxide"]:
+            raise ValueError(f"{self.name}: the template keeps lv island devices inside ThickGateOx")
         low, high = t["islands.nwell"]
         self.rect("NWell", left, low, right, high)
         inset = t["ring.ntap_side_inset"]
@@ -301,9 +356,10 @@ class Canvas:
             self.contact(x, bar)
         strip = self.horizontal(bar, xs[0] - self.r("Cnt.a") / 2 - self.r("M1.c1"),
                                 xs[-1] + self.r("Cnt.a") / 2 + self.r("M1.c1"))
-        oxide_inset = inset + ring + self.r("TGO.b")
-        o_low, o_high = t["islands.oxide"]
-        self.rect("ThickGateOx", left + oxide_inset, o_low, right - oxide_inset, o_high)
+        if not thin:
+            oxide_inset = inset + ring + self.r("TGO.b")
+            o_low, o_high = t["islands.oxide"]
+            self.oxide(left + oxide_inset, o_low, right - oxide_inset, o_high)
         p_low, p_high = t["islands.psd"]
         psd_inset = inset + ring + self.r("pSD.d1")
         self.rect("pSD", left + psd_inset, p_low, right - psd_inset, p_high)
@@ -311,52 +367,101 @@ class Canvas:
 
     # Devices
 
-    def transistor(self, kind: str, x: float, length: float, width: float,
-                   source: str = "left", oxide: tuple | None = None) -> Device:
-        """A one-finger hv device with its gate centred at x.
+    def transistor(self, kind: str, x: float, length: float, width: float, source: str = "left",
+                   oxide: tuple | None = None, thin: bool = False, pad: str | None = None,
+                   tap: float = 0.0) -> Device:
+        """A one-finger device with its gate centred at x, hv unless thin.
 
-        The finger sits on the region's outer edge (the NMOS next to VSS, the
-        PMOS next to VDD), and the poly landing lies between the finger and
-        the middle of the cell.
+        The finger sits on the outer edge of the span oxide (low, high), by
+        default its region's: the NMOS next to VSS, the PMOS next to VDD. The
+        poly landing lies on the side that pad names, by default between the
+        finger and the middle of the cell, tap along the gate from its centre.
+        A finger narrower than a contact gets contact pads of Activ on both
+        sides, Gat.d clear of the gate.
         """
         r, t = self.r, self.t
+        if pad not in (None, "up", "down"):
+            raise ValueError(f"{self.name}: gate pad side {pad!r} is neither up nor down")
         low, high = oxide if oxide else t[f"regions.{kind}_oxide"]
+        contact_height = r("Cnt.a") + 2 * r("Cnt.c")
+        flare = snap(max(0.0, (contact_height - width) / 2))
+        margin = max(r("TGO.c"), r("TGO.a") + flare) if flare else r("TGO.c")
         if kind == "nmos":
-            bottom = low + r("TGO.c")
+            bottom = low + margin
             top = bottom + width
-            if top > high - r("TGO.c") + 1e-9:
+            if top > high - margin + 1e-9:
                 raise ValueError(f"{self.name}: NMOS width {width} exceeds the region")
         else:
-            top = high - r("TGO.c")
+            top = high - margin
             bottom = top - width
-            if bottom < low + r("TGO.c") - 1e-9:
+            if bottom < low + margin - 1e-9:
                 raise ValueError(f"{self.name}: PMOS width {width} exceeds the region")
-        sd = r("Cnt.f") + r("Cnt.a") + r("Cnt.c")
+        gap = max(r("Cnt.f"), r("Gat.d") + r("Cnt.c")) if flare else r("Cnt.f")
+        sd = gap + r("Cnt.a") + r("Cnt.c")
         centre_y = snap((bottom + top) / 2)
-        self.layout.add_primitive(DEVICE[kind], x=x, y=centre_y, l=length, w=width, sd_width=sd)
+        primitive = THIN_DEVICE[kind] if thin else DEVICE[kind]
+        self.layout.add_primitive(primitive, x=x, y=centre_y, l=length, w=width, sd_width=sd)
+        channel = Rect(x - length / 2, bottom, x + length / 2, top)
         self.drawing.shapes.append(("GatPoly", Rect(x - length / 2, bottom - r("Gat.c"), x + length / 2, top + r("Gat.c"))))
 
         # source and drain
-        offset = length / 2 + r("Cnt.f") + r("Cnt.a") / 2
-        landings = {}
-        for side, sx in (("left", x - offset), ("right", x + offset)):
-            first, last = self.contact_column(sx, bottom, top)
+        offset = length / 2 + gap + r("Cnt.a") / 2
+        landings, diffusions = {}, {}
+        for side, sign in (("left", -1), ("right", 1)):
+            sx = snap(x + sign * offset)
+            inner, outer = x + sign * length / 2, x + sign * (length / 2 + sd)
+            if flare:
+                near = x + sign * (length / 2 + r("Gat.d"))
+                diffusion = self.rect("Activ", min(near, outer), bottom - flare, max(near, outer), top + flare)
+                first, last = self.contact_column(sx, diffusion.bottom, diffusion.top)
+            else:
+                diffusion = Rect(min(inner, outer), bottom, max(inner, outer), top)
+                first, last = self.contact_column(sx, bottom, top)
+            diffusions[side] = diffusion
             landings[side] = self.vertical(sx, first - r("M1.c1"), last + r("M1.c1"), r("Cnt.a"))
-        diffusions = {"left": Rect(x - length / 2 - sd, bottom, x - length / 2, top),
-                      "right": Rect(x + length / 2, bottom, x + length / 2 + sd, top)}
         drain_side = "right" if source == "left" else "left"
+        activ = Rect(diffusions["left"].left, min(d.bottom for d in diffusions.values()),
+                     diffusions["right"].right, max(d.top for d in diffusions.values()))
 
-        # gate landing
-        up = kind == "nmos"
-        reach = r("Cnt.e") + r("Cnt.a") + r("Cnt.d")
-        pad_low, pad_high = (top, top + reach) if up else (bottom - reach, bottom)
-        pad = self.rect("GatPoly", x - length / 2, pad_low, x + length / 2, pad_high)
-        cy = pad_high - r("Cnt.d") - r("Cnt.a") / 2 if up else pad_low + r("Cnt.d") + r("Cnt.a") / 2
-        self.contact(x, cy)
+        # gate landing, pushed out where a short gate leaves it too close to the source and drain landings
+        up = (kind == "nmos") if pad is None else pad == "up"
         half = r("Cnt.a") / 2
-        gate = self.metal1(x - half, cy - half - r("M1.c1"), x + half, cy + half + r("M1.c1"))
+        reach = r("Cnt.e") + r("Cnt.a") + r("Cnt.d")
+        across = offset - 2 * half
+        if across < r("M1.b"):
+            ends = [landing.top if up else landing.bottom for landing in landings.values()]
+            edge = max(ends) if up else min(ends)
+            rise = (r("M1.b") ** 2 - across ** 2) ** 0.5
+            face = (top + r("Cnt.e") - r("M1.c1")) if up else (bottom - r("Cnt.e") + r("M1.c1"))
+            short = rise - abs(face - edge)
+            if short > 0:
+                reach = snap(reach + short + 0.0049)
+        pad_low, pad_high = (top, top + reach) if up else (bottom - reach, bottom)
+        head = max(length, r("Cnt.a") + 2 * r("Cnt.d"))
+        if abs(tap) > head / 2 - r("Cnt.d") - half + 1e-9:
+            raise ValueError(f"{self.name}: gate contact {tap:g} um from the centre leaves a {length:g} um gate")
+        if head > length:
+            # the wider head keeps Gat.d from the source and drain
+            neck_low, neck_high = (top, top + r("Gat.d")) if up else (bottom - r("Gat.d"), bottom)
+            self.rect("GatPoly", x - length / 2, neck_low, x + length / 2, neck_high)
+            self.rect("GatPoly", x - head / 2, top + r("Gat.d") if up else pad_low,
+                      x + head / 2, pad_high if up else bottom - r("Gat.d"))
+        else:
+            self.rect("GatPoly", x - length / 2, pad_low, x + length / 2, pad_high)
+        cy = pad_high - r("Cnt.d") - half if up else pad_low + r("Cnt.d") + half
+        self.contact(x + tap, cy)
+        gate = self.metal1(x + tap - half, cy - half - r("M1.c1"), x + tap + half, cy + half + r("M1.c1"))
+        model = (THIN_MODEL if thin else MODEL)[kind]
         device = Device(kind, gate, landings[source], landings[drain_side], length, width,
-                        diffusions[source], diffusions[drain_side])
+                        diffusions[source], diffusions[drain_side], model, activ, channel)
+
+        # oxide
+        if thin:
+            for box in self.oxides:
+                self._clear_of_oxide(device, box)
+        elif not any(box.holds(activ.grown(r("TGO.a"))) and box.holds(channel.grown(r("TGO.c")))
+                     for box in self.oxides):
+            raise ValueError(f"{self.name}: {model} at x = {x:g} um lies in no ThickGateOx by TGO.a and TGO.c")
         self.drawing.devices.append(device)
         return device
 
