@@ -296,7 +296,7 @@ class Canvas:
             pieces = [(box.left, box.right)]
             if kind == "nmos" and thin is not None:
                 left, right = thin
-                if not box.left < left < right < box.right or right - left < self.r("TGO.e"):
+                if not box.left <= left < right <= box.right or right - left < self.r("TGO.e"):
                     raise ValueError(f"{self.name}: thin stretch {thin} does not lie inside the NMOS oxide "
                                      f"{box.left:g} to {box.right:g} um, at least TGO.e wide")
                 pieces = [(box.left, left), (right, box.right)]

@@ -82,6 +82,12 @@ def test_hv_device_in_the_thin_stretch_is_refused(spec):
         canvas.transistor("nmos", 5.0, 0.60, 1.00)
 
 
+def test_thin_stretch_at_the_region_end(spec):
+    canvas = canvas_with(spec, thin=(0.76, 4.0))
+    nmos = [box for box in shapes(canvas, "ThickGateOx") if box.top < spec["wells.nwell_edge"]]
+    assert [(box.left, box.right) for box in nmos] == [(4.0, pytest.approx(canvas.width - 0.76))]
+
+
 @pytest.mark.parametrize("thin", [(0.5, 2.0), (4.0, 4.5), (1.2, 4.0)])
 def test_bad_thin_stretch_is_refused(spec, thin):
     # outside the oxide, narrower than TGO.e, oxide left of it narrower than TGO.f
