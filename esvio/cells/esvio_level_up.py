@@ -4,34 +4,33 @@
 
 from ..canvas import Canvas, snap
 
-INVERTER = ((0.13, 0.50), (0.13, 1.00))   # MN1, MP1, lv (L, W)
-PULL_DOWN = (0.60, 1.00)                  # MN2A, MN2B, MN3A, MN3B
-LOAD = (3.00, 0.15)                       # MP2, MP3
-KEEPER = (0.60, 0.30)                     # MN6
+INVERTER = ((0.13, 0.50), (0.13, 1.00))           # MN1, MP1, lv (L, W)
+PULL_DOWN = (0.60, 1.00)                           # MN2A, MN2B, MN3A, MN3B
+LOAD = (3.00, 0.15)                                # MP2, MP3
+KEEPER = (0.60, 0.30)                              # MN6
 NOR = ((0.60, 0.50), (0.60, 1.00), (0.50, 2.00))   # MN4, MN5, MP4 and MP5
 
-# Placement, in um from the cell's left edge
-INVERTER_X = 3.92        # MN1 and MP1, as far left as the island's ring allows
-ISLAND_RIGHT = 5.08      # MP1's pSD keeps pSD.d1 from the ring
-THIN_RIGHT = 4.72        # end of the oxide-free stretch of the NMOS region
-LOAD_X = (9.84, 13.63)   # MP2, MP3; their VDD diffusions are bridged
-XB_GATE_X = 13.20        # MP3's gate contact, clear of MP5's drain above
-NOR_PMOS_X = (14.16, 15.60)               # MP5 above MP3's gate, MP4 clear of it by Gat.b
-PULL_DOWN_X = (5.76, 7.20)                # MN2A, MN2B
-CHAIN_X = (9.84, 11.28, 12.72, 14.16, 15.60)   # MN3A, MN3B, MN6, MN4, MN5
+# Placement, gate centres in um from the left edge
+INVERTER_X = 3.92                                  # MN1, MP1, as far left as the island's ring allows
+ISLAND_RIGHT = 5.08                                # MP1's pSD keeps pSD.d1 from the ring
+THIN_RIGHT = 4.72                                  # end of the oxide-free stretch of the NMOS region
+PULL_DOWN_X = (5.76, 7.20)                         # MN2A, MN2B
+CHAIN_X = (9.84, 11.28, 12.72, 14.16, 15.60)       # MN3A, MN3B, MN6, MN4, MN5
+LOAD_X = (9.84, 13.63)                             # MP2, MP3
+XB_GATE_X = 13.20                                  # MP3's gate contact, clear of MP5's drain above
+NOR_PMOS_X = (14.16, 15.60)                        # MP5 over MP3's gate, MP4 Gat.b clear of it
 
 # Routing heights
-X_TRACK = 3.16           # X under the ntap1 bar's relief contacts, so narrower than a pin
+X_TRACK = 3.16           # X below the ntap1 bar's relief contacts, so narrower than a pin
 X_WIDTH = 0.20
 XB_TRACK = 3.26          # XB from MN2's drains to MP2's
 XB_OVER = 5.50           # XB above the load pair to MP3's gate
 XB_LOW = 1.70            # XB's Metal2 through the NMOS row to MN6 and MN4
+AB_TRACK = 3.00          # AB's Metal2, above A's Metal2 between the MN2 gates
 Y_HOP = 5.20             # Y's Metal2 from MP5's drain
 Y_VIA = 2.60             # and its via on the Y pin
-AB_TRACK = 3.00          # AB's Metal2, above A's link between the MN2 gates
 A_PIN = (1.95, 3.60)
-HOLD_PIN_TOP = 2.85      # below the X track's end
-
+HOLD_PIN_TOP = 2.85      # below the end of the X track
 
 def draw(template):
     canvas = Canvas(template, "esvio_level_up")
@@ -99,8 +98,9 @@ def draw(template):
     canvas.bridge(mp2.source_diffusion, mp3.source_diffusion)
     vdd_join = canvas.join(mp2.source, mp3.source)
 
-    # NOR PMOS, hung from the top: MP5's gate joins MP3's in poly, MP4's pad is above
-    # PMOS row: Y, XB, YH, YH, HOLD, VDD.
+    # NOR PMOS, hung from the top with their pads above
+    # PMOS row: Y, XB, YH, YH, HOLD, VDD. MP5's gate is XB, so its poly joins
+    # MP3's gate below it; MP4's gate keeps Gat.b from MP3's.
     mp5 = canvas.transistor("pmos", NOR_PMOS_X[0], *NOR[2], source="right", pad="up")
     mp4 = canvas.transistor("pmos", NOR_PMOS_X[1], *NOR[2], source="right", pad="up")
     canvas.join(mp5.source, mp4.drain)
@@ -148,7 +148,8 @@ def draw(template):
         canvas.via1(*gate.centre)
         canvas.path([(gate.centre[0], AB_TRACK), gate.centre], layer="Metal2")
 
-    # A: both lv gates, then MN2A's gate, and over Metal2 across XB to MN2B's; the pin crosses the link
+    # A: both lv gates, MN2A's gate and over Metal2 to MN2B's; the pin crosses the link
+    # The link hugs the top of MN2A's gate landing, so that it keeps M1.b from MN2A's source.
     canvas.vertical(INVERTER_X, mn1.gate.bottom, mp1.gate.top, rule("Cnt.a"))
     a_y = snap(mn2a.gate.top - rule("M1.a") / 2)
     canvas.path([(INVERTER_X, a_y), (PULL_DOWN_X[0], a_y)], width=rule("M1.a"))
@@ -159,7 +160,7 @@ def draw(template):
 
     # Y: MN4 and MN5 drains on the pin, MP5's drain over Metal2
     y_x = canvas.pin_x(30)
-    y = canvas.vertical(y_x, mn4.drain.bottom, snap(Y_VIA + 0.16))
+    y = canvas.vertical(y_x, mn4.drain.bottom, Y_VIA)
     hop_x = mp5.drain.centre[0]
     canvas.via1(hop_x, Y_HOP)
     canvas.via1(y_x, Y_VIA)
@@ -172,11 +173,10 @@ def draw(template):
     canvas.via1(hold_x, mp4.gate.centre[1])
     canvas.path([(hold_x, mp4.gate.centre[1]), (hold_x, mn5.gate.centre[1])], layer="Metal2")
 
-    # gate landings that nothing reaches, grown to M1.d
+    # MP5's own gate landing, tied through poly only, grown to M1.d
     side = snap(rule("M1.d") ** 0.5)
-    for landing in (mp5.gate,):
-        middle, height = landing.centre
-        canvas.metal1(middle - side / 2, height - side / 2, middle + side / 2, height + side / 2)
+    middle, height = mp5.gate.centre
+    canvas.metal1(middle - side / 2, height - side / 2, middle + side / 2, height + side / 2)
 
     canvas.pin("A", a, "INPUT")
     canvas.pin("HOLD", hold, "INPUT")

@@ -8,8 +8,8 @@ FIRST = ((0.60, 0.50), (0.50, 1.00))      # MN1, MP1 (L, W)
 SECOND = ((0.60, 1.00), (0.50, 2.50))     # MN2, MP2
 NAND = ((0.60, 1.00), (0.50, 1.25))       # MN3, MN4 in series, MP3, MP4 in parallel
 NOR = ((0.60, 0.50), (0.50, 2.50))        # MN5, MN6 in parallel, MP5, MP6 in series
-DN_DROP = 0.25       # DN's via above the bottom of MP6's drain landing, clear of the DOUT strip
-OEB_DROP = 0.60      # OEB's Metal2 below the jog, clear of UP's via
+DN_DROP = 0.25                            # DN's via above the foot of MP6's drain landing
+OEB_DROP = 0.60                           # OEB's Metal2 below the jog, clear of UP's via
 
 
 def draw(template):
@@ -50,7 +50,7 @@ def draw(template):
     canvas.to_rail(mp4.source, "VDD")
     canvas.to_rail(mp3.source, "VDD")
 
-    # OE: both gate strips, joined under the jog
+    # OE: both gate strips, joined above the jog
     oe = canvas.vertical(oe_x, mn1.gate.bottom, mp1.gate.top)
     canvas.vertical(nand_oe, mn4.gate.bottom, mp4.gate.top)
     canvas.path([(oe_x, high_jog), (nand_oe, high_jog)])
