@@ -5,7 +5,7 @@
 from ..canvas import Canvas, snap
 
 FIRST = ((0.60, 0.50), (0.50, 1.00))      # MN1, MP1 (L, W)
-SECOND = ((0.60, 1.00), (0.50, 2.50))     # MN2, MP2
+SECOND = ((0.60, 1.00), (0.50, 2.50))     # MN2 and MN2B, MP2 and MP2B
 NAND = ((0.60, 1.00), (0.50, 1.25))       # MN3, MN4 in series, MP3, MP4 in parallel
 NOR = ((0.60, 0.50), (0.50, 2.50))        # MN5, MN6 in parallel, MP5, MP6 in series
 DN_DROP = 0.25                            # DN's via above the foot of MP6's drain landing
@@ -90,22 +90,35 @@ def draw(template):
     canvas.via1(dn_x, high_jog)
     canvas.path([(pmos_dn, drop), (dn_x, drop), (dn_x, high_jog)], layer="Metal2")
 
-    # OEH inverter, bridged to the NOR on VSS and VDD
-    # NMOS row: VSS, OEB, OEH. PMOS row: VDD, OEB, OEH.
-    oeh_gate = canvas.pin_x(19)
+    # OEH inverter, two NMOS fingers in parallel and two PMOS in series, bridged to the NOR
+    # NMOS row: VSS, OEB, OEH, OEB, VSS. PMOS row: VDD, OEB, P2, OEB, OEH.
+    oeh_gate, oeh_gate_b = canvas.pin_x(19), canvas.pin_x(22)
     mn2 = canvas.transistor("nmos", oeh_gate, *SECOND[0], source="left")
+    mn2b = canvas.transistor("nmos", oeh_gate_b, *SECOND[0], source="right")
     mp2 = canvas.transistor("pmos", oeh_gate, *SECOND[1], source="left")
+    mp2b = canvas.transistor("pmos", oeh_gate_b, *SECOND[1], source="left")
     canvas.bridge(mn6.source_diffusion, mn2.source_diffusion)
     canvas.join(mn6.source, mn2.source)
     canvas.join(mp5.source, mp2.source)
+    canvas.bridge(mn2.drain_diffusion, mn2b.drain_diffusion)
+    lowest = canvas.join(mn2.drain, mn2b.drain)
+    canvas.join(mp2.drain, mp2b.source)
     canvas.to_rail(mn2.source, "VSS")
+    canvas.to_rail(mn2b.source, "VSS")
     canvas.to_rail(mp2.source, "VDD")
-    oeh = canvas.vertical(canvas.pin_x(20), mn2.drain.bottom, mp2.drain.top)
 
-    # OEB: inverter output to both OEB gate strips, over Metal2 above the NAND and NOR
+    # OEH: NMOS drains on the pin, the stack's drain over Metal2 on the jog
+    oeh_x = canvas.pin_x(20)
+    oeh = canvas.vertical(oeh_x, lowest.bottom, jog)
+    stack_x = canvas.pin_x(23)
+    canvas.vertical(stack_x, jog, mp2b.drain.top)
+    hop(oeh_x, stack_x, jog)
+
+    # OEB: inverter output to the OEB gate strips, over Metal2 above the NAND and NOR
     canvas.vertical(nor_oeb, mn6.gate.bottom, mp5.gate.top)
     canvas.vertical(oeh_gate, mn2.gate.bottom, mp2.gate.top)
-    canvas.path([(nor_oeb, high_jog), (oeh_gate, high_jog)])
+    canvas.vertical(oeh_gate_b, mn2b.gate.bottom, mp2b.gate.top)
+    canvas.path([(nor_oeb, high_jog), (oeh_gate_b, high_jog)])
     hop(oeb_x, nor_oeb, snap(jog - OEB_DROP))
 
     canvas.pin("DOUT", dout, "INPUT")
