@@ -6,7 +6,7 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 
-.PHONY: core char test signoff check views block clean
+.PHONY: core char test signoff check views block mixed clean
 
 # Virtual environment
 
@@ -45,6 +45,11 @@ block: core
 	$(FLOW_MAKE)
 	$(BIN)/esvio check grid block
 	$(BIN)/esvio check floorplan block
+
+# Gating row at hv sf with lv ss, which signoff cannot set as a corner
+
+mixed: $(VENV)/done
+	$(BIN)/python benches/gating_mixed.py
 
 # Tests and sign-off
 
