@@ -2,10 +2,15 @@
 * ---------------------------------------------------------------------------
 
 * Supplies and inputs
-* VDDIO is on as in operation, though no cell of this bench takes it.
+* VDD and VDDIO rise from 0 V, as at power-up, and the outputs are judged
+* once settled. An operating point at VDDL 0 V converges at -40 C only by
+* ngspice's transient fallback, since the level-up pairs have no supply on
+* their inputs. VDDIO is on as in operation, though no cell here takes it.
 
-vvdd   vdd   0 {vdd}
-vvddio vddio 0 {vddio}
+.param rise = 10u  settle = 40u  judged = 10u
+
+vvdd   vdd   0 pwl(0 0 {rise} {vdd})
+vvddio vddio 0 pwl(0 0 {rise} {vddio})
 vvddl  vddl  0 0
 vdout  dout  0 0
 voe    oe    0 0
@@ -20,11 +25,11 @@ cup  up  0 50f
 cdn  dn  0 50f
 coeh oeh 0 50f
 
-.control
-op
-let oeh_v = v(oeh)
-let up_drop_v = v(vdd) - v(up)
-let dn_v = v(dn)
-print oeh_v up_drop_v dn_v
-.endc
+* Figures over the last part of the run
+
+.tran {rise/100} {rise+settle}
+.meas tran oeh_v max v(oeh) from={rise+settle-judged} to={rise+settle}
+.meas tran dn_v  max v(dn)  from={rise+settle-judged} to={rise+settle}
+.meas tran up_v  min v(up)  from={rise+settle-judged} to={rise+settle}
+.meas tran up_drop_v param='vdd-up_v'
 .end
