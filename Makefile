@@ -48,7 +48,8 @@ block: core
 
 # Gating row at hv sf with lv ss, which signoff cannot set as a corner
 
-mixed: $(VENV)/done
+mixed: core
+	signoff extract signoff/control.toml
 	$(BIN)/python benches/gating_mixed.py
 
 # Tests and sign-off

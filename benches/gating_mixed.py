@@ -19,6 +19,7 @@ DECK = ROOT / "benches" / "gating.sp"
 CONFIG = ROOT / "signoff" / "control.toml"
 LIMITS = ROOT / "signoff" / "control.limits.toml"
 FOLDER = ROOT / "build" / "gating_mixed"
+EXTRACTED = ROOT / "build" / "extracted"
 ROW = "gating_settle"
 FIGURE = "settle_error_share"
 KIT = Path("ihp-sg13g2") / "libs.tech" / "ngspice"
@@ -48,6 +49,22 @@ def limit(path: Path = LIMITS) -> float:
     if len(found) != 1 or not isinstance(found[0], (int, float)):
         raise BenchError(f"{path} gives no single max for the row {ROW}")
     return float(found[0])
+
+
+def cells(path: Path = CONFIG) -> list:
+    try:
+        return list(tomllib.loads(path.read_text())["library"]["cells"])
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the cells of {path}: {error}") from None
+
+
+def extracted(path: Path = CONFIG, folder: Path = EXTRACTED) -> list:
+    """The netlists that signoff extract wrote for the configuration's cells."""
+    files = [folder / f"{cell}.spice" for cell in cells(path)]
+    for file in files:
+        if not file.is_file():
+            raise BenchError(f"no extracted netlist {file}; run signoff extract {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    return files
 
 
 def schematics(path: Path = CONFIG) -> list:
@@ -115,9 +132,10 @@ def failures(figures: dict, bar: float) -> list:
     return sorted((temperature for temperature, share in figures.items() if share > bar), key=lambda temperature: -figures[temperature])
 
 
-def run(hv: str, lv: str, temperatures: list, folder: Path, source: Path = DECK) -> dict:
-    models, cells = kit(os.environ.get("PDK_ROOT")), schematics()
-    texts = {temperature: deck(models, hv, lv, temperature, cells, source) for temperature in temperatures}
+def run(hv: str, lv: str, temperatures: list, folder: Path, source: Path = DECK, netlists: str = "extracted") -> dict:
+    models = kit(os.environ.get("PDK_ROOT"))
+    files = extracted() if netlists == "extracted" else schematics()
+    texts = {temperature: deck(models, hv, lv, temperature, files, source) for temperature in temperatures}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {temperature: pool.submit(simulate, folder / f"temp_{temperature}", text, spiceinit(models))
                 for temperature, text in texts.items()}
@@ -133,15 +151,16 @@ def main(argv: list) -> int:
     parser.add_argument("--temps", default=",".join(map(str, TEMPERATURES)))
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--deck", type=Path, default=DECK)
+    parser.add_argument("--netlists", choices=("extracted", "schematic"), default="extracted")
     options = parser.parse_args(argv[1:])
     try:
         temperatures = [float(word) if "." in word else int(word) for word in options.temps.split(",")]
         bar = limit()
-        figures = run(options.hv, options.lv, temperatures, options.folder, options.deck)
+        figures = run(options.hv, options.lv, temperatures, options.folder, options.deck, options.netlists)
     except (BenchError, ValueError) as error:
         print(f"gating_mixed.py: {error}", file=sys.stderr)
         return 1
-    print(f"hv {options.hv}, lv {options.lv}, VDD {VDD} V, VDDL {VDDL} V, limit {bar:g}")
+    print(f"hv {options.hv}, lv {options.lv}, VDD {VDD} V, VDDL {VDDL} V, {options.netlists} netlists, limit {bar:g}")
     for temperature, share in figures.items():
         print(f"temp {temperature} C: {FIGURE} = {share:.6e}")
     over = failures(figures, bar)

@@ -7,6 +7,7 @@
 * sweep by up to two steps, and at 1 us its response near the threshold
 * at sf and -40 C (about 0.75 us) falls in a judged window.
 
+.option method=gear
 .param steps = 133  top = 1.32  fall = 10m  half = 2u  edge = 1n
 .param period = {2*half}
 

@@ -1,49 +1,67 @@
 // ---------------------------------------------------------------------------
-// esvio_port4.v  4-bit port, first structural version
+// esvio_port4.v  4-bit port, row cells of the transmit path
 // ---------------------------------------------------------------------------
 
-// The data path holds the row cells drawn so far: one hv inverter per bit
-// from the core's data to the slice's UP, a level converter per bit from UP
-// to Q at VDDIO, a buffer for the output enable, and ties for the controls
-// that have no driver yet. Later cells replace the ties and extend the data
-// path. Until the VDDIO detector exists, a tie holds VL at VDD. One antenna
-// diode sits on the output-enable input, so that the block holds every row
-// cell whether or not the router's repair adds any.
+// Dout and OE arrive at VDDL level from the core. One level-up per bit and
+// one for OE bring them to VDD, one VDDL detector holds every level-up low
+// while VDDL is absent, and one predriver per bit gives the slice's UP, DN
+// and OEH. The level converters take UP to Q at VDDIO. Until the VDDIO
+// detector exists, a tie holds VL at VDD.
 //
-// Bit 0 takes its inverter from the spare gates, so that the spare's
-// inverter arc is timed here. The spare's NAND2 and NOR2 inputs are tied
-// low, as those of unused spare gates are.
+// The spare gates, the inverter and the buffer watch HOLD and OEH on test
+// outputs, so that every row cell is timed in the block. The spare's NAND2
+// and NOR2 inputs are tied low, as those of unused spare gates are. One
+// antenna diode sits on the OE input, so that the block holds every row
+// cell whether or not the router's repair adds any.
 
 module esvio_port4 (
   input  [3:0] dout,
   input        oe,
   output [3:0] up,
+  output [3:0] dn,
+  output [3:0] oeh,
   output [3:0] q,
-  output       oeh,
+  output       hold,
+  output       hold_n,
+  output       oeh_n,
   output       oe_high,
   output       test_low
 );
 
-  wire vl;
-  wire spare_low;
+  wire       vl;
+  wire       spare_low;
+  wire       hold_raw;
+  wire       oe_vdd;
+  wire [3:0] dout_vdd;
 
-  // data path
-  esvio_spare u_spare (.NAND_A(spare_low), .NAND_B(spare_low), .NAND_Y(),
-                       .NOR_A(spare_low), .NOR_B(spare_low), .NOR_Y(),
-                       .INV_A(dout[0]), .INV_Y(up[0]));
-  esvio_tielo u_spare_tie (.LO(spare_low));
-  esvio_inv_1 u_inv1 (.A(dout[1]), .Y(up[1]));
-  esvio_inv_1 u_inv2 (.A(dout[2]), .Y(up[2]));
-  esvio_inv_1 u_inv3 (.A(dout[3]), .Y(up[3]));
+  // VDDL to VDD
+  esvio_vddl_detector u_detector (.HOLD(hold_raw));
+  esvio_level_up u_lu_oe (.A(oe),      .HOLD(hold_raw), .Y(oe_vdd));
+  esvio_level_up u_lu0   (.A(dout[0]), .HOLD(hold_raw), .Y(dout_vdd[0]));
+  esvio_level_up u_lu1   (.A(dout[1]), .HOLD(hold_raw), .Y(dout_vdd[1]));
+  esvio_level_up u_lu2   (.A(dout[2]), .HOLD(hold_raw), .Y(dout_vdd[2]));
+  esvio_level_up u_lu3   (.A(dout[3]), .HOLD(hold_raw), .Y(dout_vdd[3]));
 
+  // predrivers
+  esvio_predriver u_pre0 (.DOUT(dout_vdd[0]), .OE(oe_vdd), .UP(up[0]), .DN(dn[0]), .OEH(oeh[0]));
+  esvio_predriver u_pre1 (.DOUT(dout_vdd[1]), .OE(oe_vdd), .UP(up[1]), .DN(dn[1]), .OEH(oeh[1]));
+  esvio_predriver u_pre2 (.DOUT(dout_vdd[2]), .OE(oe_vdd), .UP(up[2]), .DN(dn[2]), .OEH(oeh[2]));
+  esvio_predriver u_pre3 (.DOUT(dout_vdd[3]), .OE(oe_vdd), .UP(up[3]), .DN(dn[3]), .OEH(oeh[3]));
+
+  // UP to Q at VDDIO
   esvio_level_converter u_lc0 (.UP(up[0]), .VL(vl), .Q(q[0]), .QB());
   esvio_level_converter u_lc1 (.UP(up[1]), .VL(vl), .Q(q[1]), .QB());
   esvio_level_converter u_lc2 (.UP(up[2]), .VL(vl), .Q(q[2]), .QB());
   esvio_level_converter u_lc3 (.UP(up[3]), .VL(vl), .Q(q[3]), .QB());
   esvio_tiehi u_vl_tie (.HI(vl));
 
-  // controls
-  esvio_buf_1 u_buf_oe (.A(oe), .Y(oeh));
+  // test outputs
+  esvio_buf_1 u_buf_hold (.A(hold_raw), .Y(hold));
+  esvio_inv_1 u_inv_hold (.A(hold_raw), .Y(hold_n));
+  esvio_spare u_spare (.NAND_A(spare_low), .NAND_B(spare_low), .NAND_Y(),
+                       .NOR_A(spare_low), .NOR_B(spare_low), .NOR_Y(),
+                       .INV_A(oeh[0]), .INV_Y(oeh_n));
+  esvio_tielo u_spare_tie (.LO(spare_low));
   esvio_tiehi u_tiehi (.HI(oe_high));
   esvio_tielo u_tielo (.LO(test_low));
   esvio_antenna u_antenna (.A(oe));

@@ -7,7 +7,8 @@
 * MP3 are long and narrow, so that A at 1.08 V still overpowers them at the
 * corner with hv sf. MN6 pulls X down while XB is high, which biases the pair
 * towards XB high when neither input can drive it. Y = NOR(XB, HOLD), so Y
-* follows A and is 0 V while HOLD is high.
+* follows A and is 0 V while HOLD is high. The NOR's NMOS is as wide as its
+* PMOS, so that Y falls while XB is still low in its slow rise through MP2.
 
 .subckt esvio_level_up A HOLD Y VDD VDDL VSS
 XMN1 AB A VSS VSS sg13_lv_nmos l=0.13u w=0.50u
@@ -19,8 +20,8 @@ XMN3B X AB VSS VSS sg13_hv_nmos l=0.60u w=1.00u
 XMP2 XB X VDD VDD sg13_hv_pmos l=3.00u w=0.15u
 XMP3 X XB VDD VDD sg13_hv_pmos l=3.00u w=0.15u
 XMN6 X XB VSS VSS sg13_hv_nmos l=0.60u w=0.30u
-XMN4 Y XB VSS VSS sg13_hv_nmos l=0.60u w=0.50u
+XMN4 Y XB VSS VSS sg13_hv_nmos l=0.60u w=1.00u
 XMN5 Y HOLD VSS VSS sg13_hv_nmos l=0.60u w=1.00u
-XMP4 YH HOLD VDD VDD sg13_hv_pmos l=0.50u w=2.00u
-XMP5 Y XB YH VDD sg13_hv_pmos l=0.50u w=2.00u
+XMP4 YH HOLD VDD VDD sg13_hv_pmos l=0.50u w=1.00u
+XMP5 Y XB YH VDD sg13_hv_pmos l=0.50u w=1.00u
 .ends esvio_level_up

@@ -259,7 +259,7 @@ def test_unfinished_block_fails(placed_def):
     faults, figures = block.check_floorplan(placed_def, SPEC)
     assert any(f"of {block.ROW_SITES} sites" in fault for fault in faults)
     assert any("below 60%" in fault for fault in faults)
-    assert "u_buf_oe is not placed" in faults
+    assert "u_buf_hold is not placed" in faults
     assert figures["beside"]["u_lc0"][0] == "row start"
 
 

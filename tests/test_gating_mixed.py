@@ -25,7 +25,8 @@ def limit() -> float:
 
 
 def script(tmp_path, *options, env=None):
-    return subprocess.run([sys.executable, str(SCRIPT), "--folder", str(tmp_path / "runs"), *options],
+    return subprocess.run([sys.executable, str(SCRIPT), "--folder", str(tmp_path / "runs"), "--netlists", "schematic",
+                           *options],
                           cwd=ROOT, env=env or dict(os.environ), capture_output=True, text=True)
 
 
@@ -112,6 +113,17 @@ def test_failed_run_fails(tmp_path):
     done = script(tmp_path, "--deck", str(deck), "--temps", "125")
     assert done.returncode == 1 and "settle_error_share" not in done.stdout
     assert "ngspice failed" in done.stderr
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(gating_mixed.BenchError, match="no extracted netlist .*esvio_vddl_detector.spice; run signoff extract"):
+        gating_mixed.extracted(folder=tmp_path)
+
+
+def test_extracted_netlists_in_cell_order(tmp_path):
+    for cell in ("esvio_vddl_detector", "esvio_level_up", "esvio_predriver"):
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    assert [path.stem for path in gating_mixed.extracted(folder=tmp_path)] == gating_mixed.cells()
 
 
 def test_garbled_temperature_fails(tmp_path):

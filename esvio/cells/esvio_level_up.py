@@ -8,7 +8,7 @@ INVERTER = ((0.13, 0.50), (0.13, 1.00))           # MN1, MP1, lv (L, W)
 PULL_DOWN = (0.60, 1.00)                           # MN2A, MN2B, MN3A, MN3B
 LOAD = (3.00, 0.15)                                # MP2, MP3
 KEEPER = (0.60, 0.30)                              # MN6
-NOR = ((0.60, 0.50), (0.60, 1.00), (0.50, 2.00))   # MN4, MN5, MP4 and MP5
+NOR = ((0.60, 1.00), (0.60, 1.00), (0.50, 1.00))   # MN4, MN5, MP4 and MP5
 
 # Placement, gate centres in um from the left edge
 INVERTER_X = 3.92                                  # MN1, MP1, as far left as the island's ring allows
@@ -27,7 +27,7 @@ XB_TRACK = 3.26          # XB from MN2's drains to MP2's
 XB_OVER = 5.50           # XB above the load pair to MP3's gate
 XB_LOW = 1.70            # XB's Metal2 through the NMOS row to MN6 and MN4
 AB_TRACK = 3.00          # AB's Metal2, above A's Metal2 between the MN2 gates
-Y_HOP = 5.20             # Y's Metal2 from MP5's drain
+Y_HOP = 6.20             # Y's Metal2 from MP5's drain
 Y_VIA = 2.60             # and its via on the Y pin
 A_PIN = (1.95, 3.60)
 HOLD_PIN_TOP = 2.85      # below the end of the X track
@@ -159,12 +159,16 @@ def draw(template):
     a = canvas.vertical(canvas.pin_x(9), *A_PIN)
 
     # Y: MN4 and MN5 drains on the pin, MP5's drain over Metal2
+    # The Metal2 drops midway between the MN4 and MN5 gate vias, which are too
+    # close to the pin for M2.b.
     y_x = canvas.pin_x(30)
     y = canvas.vertical(y_x, mn4.drain.bottom, Y_VIA)
     hop_x = mp5.drain.centre[0]
+    drop_x = snap((mn4.gate.centre[0] + mn5.gate.centre[0]) / 2)
     canvas.via1(hop_x, Y_HOP)
-    canvas.via1(y_x, Y_VIA)
-    canvas.path([(hop_x, Y_HOP), (y_x, Y_HOP), (y_x, Y_VIA)], layer="Metal2")
+    canvas.via1(drop_x, Y_VIA)
+    canvas.path([(y_x, Y_VIA), (drop_x, Y_VIA)])
+    canvas.path([(hop_x, Y_HOP), (drop_x, Y_HOP), (drop_x, Y_VIA)], layer="Metal2")
 
     # HOLD: MN5's gate on the pin, MP4's gate over Metal2
     hold_x = canvas.pin_x(32)
