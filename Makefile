@@ -21,9 +21,10 @@ $(VENV)/done: pyproject.toml
 core: $(VENV)/done
 	$(BIN)/esvio build core
 
-CONFIGS = signoff/esvio.toml signoff/esvio_io.toml
+CELL_CONFIGS = signoff/esvio.toml signoff/esvio_io.toml
+CONFIGS      = $(CELL_CONFIGS) signoff/control.toml
 
-CHAR_CONFIGS = $(foreach config,$(CONFIGS),--config $(config))
+CHAR_CONFIGS = $(foreach config,$(CELL_CONFIGS),--config $(config))
 
 views: $(VENV)/done
 	$(BIN)/esvio build core --update
@@ -62,6 +63,7 @@ signoff: char
 
 check:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory mixed || status=1; \
 	echo "Pending (signoff/pending):"; grep -v '^#' signoff/pending | sed '/^$$/d'; exit $$status
 
 clean:

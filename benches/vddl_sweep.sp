@@ -2,13 +2,12 @@
 * ---------------------------------------------------------------------------
 
 * Step timing
-* Each half step lasts 2 us. The counts of following and held steps are the
-* same at 2 us and 5 us at every corner. At 100 ns the detector lags the
-* sweep by up to two steps, and at 1 us its response near the threshold
-* at sf and -40 C (about 0.75 us) falls in a judged window.
+* Each half step lasts 5 us. Near its switching level the VDDL detector
+* takes up to about 1.5 us to raise HOLD (schematic, ss and -40 C), and a
+* step whose HOLD rises inside a judged window would count as stuck.
 
 .option method=gear
-.param steps = 133  top = 1.32  fall = 10m  half = 2u  edge = 1n
+.param steps = 133  top = 1.32  fall = 10m  half = 5u  edge = 1n
 .param period = {2*half}
 
 * VDDL staircase

@@ -212,6 +212,64 @@ Rows, at tt, ss, ff, sf and fs at -40 C and 125 C (review C4):
 * The detector's supply current with VDDL present counts in the static
   power row.
 
+As built, the predriver is three row cells, because one cell would be
+wider than the span between two taps (section 1.4). The table lists them.
+
+=================== ===== ====================================================
+Cell                Sites Function
+=================== ===== ====================================================
+esvio_level_up      36    A at VDDL level to Y at VDD level, Y at 0 V while
+                          HOLD is high; lv inverter in a VDDL island
+esvio_vddl_detector see   HOLD high while VDDL cannot switch a level-up pair;
+                    LEF   one per port
+esvio_predriver     26    UP = NAND(DOUT, OE), DN = NOR(DOUT, not OE), OEH = OE
+=================== ===== ====================================================
+
+The detector is not a replica pair. A pair with VDDL on one input and 0 V
+on the other latches once VDDL is present, and nothing releases it when
+VDDL falls again unless a static path does. The detector is a ratioed
+stage instead: a long hv NMOS with its gate on VDDL pulls a node down
+against an hv PMOS chain, also gated by VDDL, that is fed from VDD through a
+diode-connected hv PMOS. The diode keeps that chain in weak inversion while
+VDDL is present, which holds the VDD current under the row's 0.3 uA, and it
+makes the switching level track the hv NMOS threshold as the pairs' does. A
+PMOS gated from the stage's own output shortens the chain once HOLD is
+high, which adds 2 to 5 mV of hysteresis.
+
+The table gives the switching levels of the schematics at each process and
+temperature end, from DC sweeps of VDDL by ``studies/predriver_levels/levels.py``
+(run on the commit that adds this section), against the level at which one
+side of a level-up pair stops switching. The current is the detector's VDD
+current at VDDL 1.08 V, the lowest VDDL, which gives the most.
+
+=========== ====== ========= ========= =========== ===========
+Process     VDD    Pair      Detector  Detector    VDD current
+            (V)    (V)       falling   rising (V)  (uA)
+                             (V)
+=========== ====== ========= ========= =========== ===========
+ss, -40 C   3.0    0.825     0.875     0.875       0.013
+ss, 125 C   3.0    0.711     0.861     0.865       0.062
+sf, -40 C   3.3    0.821     1.034     1.034       0.168
+sf, 125 C   3.3    0.713     1.007     1.010       0.214
+fs, -40 C   3.0    0.742     0.850     0.852       0.023
+fs, 125 C   3.0    0.628     0.831     0.834       0.077
+ff, -40 C   3.3    0.736     1.003     1.004       0.209
+ff, 125 C   3.3    0.628     0.973     0.976       0.247
+tt, -40 C   3.3    0.789     0.991     0.993       0.132
+tt, 125 C   3.3    0.680     0.964     0.969       0.185
+=========== ====== ========= ========= =========== ===========
+
+The narrowest margins are 50 mV between the detector and the pair at ss and
+-40 C, and 46 mV between the detector and the lowest VDDL at sf and -40 C.
+Mismatch was not simulated in the project.
+
+The detector drives HOLD only once VDD exceeds two hv PMOS thresholds,
+about 1.1 V at -40 C. Below that the path from the pairs to OEH is not
+driven, and the row ``oeh_vdd_ramp`` holds with its grounded load only
+(``doc/design_review.rst``, section 7, P1). The last OEH stage has two PMOS
+in series and two NMOS in parallel, so that OEH stays within 0.1 V of
+ground while VDD passes the range where no gate switches yet.
+
 3 Level converter with VDDIO before VDD
 =======================================
 

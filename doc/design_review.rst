@@ -10,7 +10,8 @@ The plan came with a review of its own, made before any part was built. A
 second reading of the plan filed five more cases, and the changes of
 ``doc/amendments.rst`` went through a review of their own. A review of the
 library as built found island cells that broke a dense block, and the
-template change that answers it went to a design review of its own. This document
+template change that answers it went to a design review of its own, as did
+the predriver path as built. This document
 lists every finding with its failing case, its severity, the fix, and the
 test or run that covers it. A finding
 whose part does not exist yet says so and stands in ``signoff/pending``.
@@ -62,8 +63,10 @@ each.
      - VDDL NWell island with its own ntap1 ring, lv devices outside
        ThickGateOx, every PMOS bulk on its own supply.
      - Island spacing rules in ``spec/template.toml`` (``islands``), checked
-       against NW.b1 by the template reader and its tests. The predriver and
-       input buffer are not built yet.
+       against NW.b1 by the template reader and its tests. esvio_level_up
+       holds its lv inverter in a VDDL island without ThickGateOx and its lv
+       NMOS beside the NMOS oxide; signoff ``drc`` and ``lvs`` pass for it.
+       The input buffer is not built yet.
    * - R5
      - A 3.60 V rating exceeded the process specification's 3.3 V, and a
        cold-spare PAD of 3.564 V passed the plan.
@@ -170,8 +173,11 @@ case stands in ``signoff/pending``.
      - serious
      - OEH, UP and DN forced to receive from VDD alone while VDDL is absent
        (amendments, section 2).
-     - Not built yet: row ``plan:case:vddl_absent`` (VDDL = 0 V, PAD at
-       0 V and 3.3 V).
+     - Rows ``oeh_vddl_absent``, ``up_vddl_absent``, ``dn_vddl_absent``,
+       ``oeh_vdd_ramp`` and ``oeh_vddl_sweep`` of ``signoff/control.toml`` at
+       its nine corners (CI's signoff step). The rows with PAD
+       held at 0 V and 3.3 V need the slice. VDD below about 1.1 V is a
+       listed miss (section 7, P1).
    * - S2
      - VDDIO at 2.5 V before VDD: both pull-downs of the level converter are
        off, Q can rest low, PM201 and PM202 conduct and PAD is driven.
@@ -197,7 +203,12 @@ case stands in ``signoff/pending``.
      - moderate
      - Gating row at VDD 3.3 V, VDDL 1.08 V, sf, −40 °C and 125 °C
        (amendments, section 5).
-     - Not built yet: row ``plan:case:sf_level_up``.
+     - ``make mixed`` (``benches/gating_mixed.py``) runs the gating row with
+       the hv models at sf and the lv models at ss, on the extracted
+       netlists, at −40 °C and 125 °C, and fails above the row's 0.1; its
+       tests cover a figure just past the limit and a garbled model
+       section. signoff cannot set this corner, so the row stands in
+       ``signoff/pending`` with a reason that starts with 'tool:'.
    * - S5
      - Receive at 1.2 V left to a later release blocks this release, because
        no release can be made while the pending list holds a row.
@@ -304,7 +315,12 @@ amendment it names. The table gives each finding and its coverage.
        slow; the needed width ratio is 8.36 at sf, 125 °C (run e2).
      - moderate
      - 40 MHz transient, settled window, lv at ss (section 5).
-     - Not built yet: row ``plan:case:sf_level_up``.
+     - ``make mixed`` (``benches/gating_mixed.py``) runs the gating row with
+       the hv models at sf and the lv models at ss, on the extracted
+       netlists, at −40 °C and 125 °C, and fails above the row's 0.1; its
+       tests cover a figure just past the limit and a garbled model
+       section. signoff cannot set this corner, so the row stands in
+       ``signoff/pending`` with a reason that starts with 'tool:'.
    * - C13
      - 1.2 V receive becomes a release requirement with no receive row.
      - moderate
@@ -368,6 +384,9 @@ the project's coverage of each.
      - ``esvio build core`` refuses a wider cell; tests
        ``test_cell_one_site_wider_refused`` (39 sites) and
        ``test_widest_cell_fits`` (38 sites) in ``tests/test_registry.py``.
+       The predriver is three cells: esvio_level_up (36 sites),
+       esvio_vddl_detector and esvio_predriver (26 sites), each within the
+       span, placed in the routed demonstrator (CI's block step).
    * - F4
      - The drive detector's VDD branch conducts from VDDIO into an unpowered
        VDD rail (5 to 117 µA) and lifts an open VDD rail to 2.4 V.
@@ -380,7 +399,9 @@ the project's coverage of each.
      - moderate
      - Predriver and detector rows in ``signoff/control.toml``; the mixed
        corner a 'tool:' row with a bench of the project's own.
-     - Not built yet (``plan:config:control``).
+     - ``signoff run signoff/control.toml`` in CI at the nine corners of
+       the locked limits (CI's signoff step); ``make mixed`` for hv at sf with lv
+       at ss, as for S4.
 
 5 Review of the library
 =======================
@@ -470,3 +491,98 @@ small. The scripts ran outside the project and are not kept.
        at no extra width.
      - signoff ``drc`` and ``abutment`` of esvio_level_converter.
 
+
+7 Review of the predriver path
+==============================
+
+The predriver was built as three cells, and its VDDL detector is a ratioed
+stage rather than the replica pair of the amended plan, because a replica
+pair that latches with VDDL present has nothing to release it when VDDL
+falls again. The change went to a reader who saw only the requirements, the
+amended rules and the three schematics, and who ran ngspice cases of the
+schematics at the kit's corners, at 0 °C and 60 °C, with mismatch seeds and
+with other loads and ramp rates. Its decks ran outside the project and are
+not kept. The table gives each finding and what answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - The detector feeds S through two hv PMOS in series, so HOLD is not
+       driven while VDD is below about 1.1 V at −40 °C. With an hv inverter
+       as the load of OEH instead of a grounded capacitor, OEH reached
+       0.457 V at VDD 0.693 V (ss, −40 °C, 1 µs steps), and ramps of 10 µs
+       to 100 ms failed likewise.
+     - serious
+     - None in this release. A path with one threshold at VDDL = 0 V draws
+       microamps from VDD while VDDL is present, against the 0.3 µA of
+       ``hold_supply_current``; the 30 to 40 µm of channel that would keep
+       it within that does not fit a row cell. The row ``oeh_vdd_ramp``
+       passes with its grounded 50 fF.
+     - Listed miss ``plan:case:hold_below_1v1``, with the deck
+       ``tests/cases/vdd_ramp_gate_load.sp`` and its expected failure in
+       ``tests/test_listed_misses.py``.
+   * - P2
+     - 40 MHz gating at ss and 125 °C had 0.7 ns of margin, because Y fell
+       only once XB had risen through the long MP2; with 2 fF more on X
+       and XB the row failed. The extracted cells failed it at ss and
+       125 °C (settle error 1.0).
+     - serious
+     - The level-up's NOR has NMOS and PMOS of equal width (1.00 µm), which
+       lowers its switching level, so Y falls early in XB's rise.
+     - ``gating_settle`` on the extracted cells at the nine corners and
+       ``make mixed`` (CI's signoff step).
+   * - P3
+     - UP is not held at VDD while VDD ramps with VDDL absent: 0.95 V below
+       VDD at VDD 1.0 V (ss, −40 °C, 10 µs ramp).
+     - moderate
+     - None in this release, for the reason of P1. OEH holds the slice in
+       receive.
+     - Listed miss ``plan:case:up_during_vdd_ramp``.
+   * - P4
+     - With VDDL at 1.08 V, a level that lies inside the supply range at
+       every corner, the detector drew 0.282 µA at ff and 125 °C, and
+       0.296 µA for the worst of 200 mismatch seeds.
+     - moderate
+     - MP1 and the MP2 chain lengthened from 2.5 to 3.0 µm and MN1 from
+       8.5 to 10.0 µm: 0.247 µA at ff, 125 °C and VDDL 1.08 V on the
+       schematic, with the switching levels within 6 mV of before.
+     - ``hold_supply_current`` at the nine corners (each at its own VDDL).
+       The 1.08 V case at ff is a sizing run, not a row.
+   * - P5
+     - OEH stays high for 8.5 to 22.7 ns after VDDL collapses in 1 ns.
+     - minor
+     - None; no rule bounds the time, and the slice cannot drive without
+       VDDL-level data in any case.
+     - Not covered.
+   * - P6
+     - OEH rose above 0.1 V while VDD was below 0.3 V: 0.131 V at VDD
+       0.21 V (sf, 125 °C, VDDL at 0 V), and 0.275 V at VDD 0.28 V with
+       VDDL at 1.32 V (fs, 125 °C, 1 ms ramp).
+     - minor
+     - The OEH stage has two NMOS in parallel and two PMOS in series, which
+       holds OEH at 0.069 V at most in a DC sweep of VDD with VDDL at 0 V
+       (sf, 125 °C, schematic). The case with VDDL present is not a row.
+     - ``oeh_vdd_ramp``; listed miss ``plan:case:oeh_ramp_vddl_present``.
+   * - P7
+     - The documented switching levels did not cover the fs corner (the
+       detector switched at 0.825 V at fs, 125 °C).
+     - minor
+     - The levels are given per corner in ``doc/amendments.rst``,
+       section 2.
+     - Sizing runs named there.
+   * - P8
+     - The detector had no hysteresis and drew 20 to 100 µA at its
+       switching point, so a VDDL resting or noisy there could toggle
+       HOLD.
+     - minor
+     - MP6 shorts MP2B once S is high, which adds 2 to 5 mV of hysteresis
+       and bounds the time HOLD takes to rise near the switching level.
+       The peak current at the switching point remains.
+     - ``oeh_vddl_sweep`` at the nine corners, steps of 5 µs.

@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------
+# test_listed_misses.py  cases that fail and stand in signoff/pending
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+
+import pytest
+
+from esvio import kit
+from esvio.char.sim import spiceinit
+from esvio.paths import ROOT
+
+CASES = ROOT / "tests" / "cases"
+PENDING = ROOT / "signoff" / "pending"
+CELLS = ("esvio_vddl_detector", "esvio_level_up", "esvio_predriver")
+
+
+def simulate(folder, deck: str, process: str, temperature: float) -> str:
+    models = kit.path("libs.tech", "ngspice", "models")
+    head = [f"* {deck}", f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+            f".lib {models / 'cornerMOSlv.lib'} mos_{process}", f".temp {temperature}",
+            *(f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in CELLS)]
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "run.sp").write_text("\n".join(head) + "\n" + (CASES / deck).read_text())
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env={"SPICE_USERINIT_DIR": str(folder), "PATH": os.environ["PATH"]})
+    assert done.returncode == 0, done.stdout[-1000:] + done.stderr[-1000:]
+    return done.stdout
+
+
+def figure(log: str, name: str) -> float:
+    found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    assert found, f"no {name} in the log"
+    return float(found.group(1))
+
+
+def test_each_miss_is_listed():
+    text = PENDING.read_text()
+    for key in ("plan:case:hold_below_1v1", "plan:case:up_during_vdd_ramp", "plan:case:oeh_ramp_vddl_present"):
+        assert re.search(rf"^{re.escape(key)}\s", text, re.M), f"{key} is not in signoff/pending"
+
+
+@pytest.mark.xfail(reason="listed miss plan:case:hold_below_1v1: HOLD is undriven below VDD of about 1.1 V",
+                   strict=False)
+def test_oeh_low_in_vdd_ramp_with_gate_loads(tmp_path):
+    oeh = figure(simulate(tmp_path, "vdd_ramp_gate_load.sp", "ss", -40), "oeh_max_v")
+    assert oeh <= 0.1, f"OEH reached {oeh:.3f} V while VDD ramped"
