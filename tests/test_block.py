@@ -237,9 +237,9 @@ def test_script_refuses_a_cell_off_its_row(tmp_path, script, before, after, word
 
 def test_script_refuses_a_wrong_master(tmp_path, script):
     done, _ = run_floorplan(tmp_path, script.replace("esvio_fix u_lc1    esvio_level_converter",
-                                                     "esvio_fix u_inv1   esvio_level_converter"))
+                                                     "esvio_fix u_inv_hold esvio_level_converter"))
     assert done.returncode != 0
-    assert "u_inv1 is an esvio_inv_1, not an esvio_level_converter" in done.stdout + done.stderr
+    assert "u_inv_hold is an esvio_inv_1, not an esvio_level_converter" in done.stdout + done.stderr
 
 
 def test_tap_model_matches_tapcell(tmp_path):

@@ -51,6 +51,18 @@ def test_level_up_island_is_apart_from_the_vdd_wells(spec):
     assert min(island.space(box) for box in others) >= spec["islands.side_clearance"] - 1e-9
 
 
+def test_detector_chain_is_one_diffusion(spec):
+    drawing = generator("esvio_vddl_detector").draw(spec).finish()
+    chain = sorted((device for device in drawing.devices if device.kind == "pmos" and device.width == 0.30),
+                   key=lambda device: device.channel.left)
+    assert [device.length for device in chain] == [3.00, 2.50, 0.50, 0.50]
+    activ = [box for layer, box in drawing.shapes if layer == "Activ"]
+    for left, right in zip(chain, chain[1:]):
+        gap = (left.activ.right, right.activ.left)
+        assert any((box.left, box.right) == gap and box.bottom <= left.channel.bottom and box.top >= left.channel.top
+                   for box in activ), gap
+
+
 @pytest.mark.parametrize("name", ["esvio_level_up", "esvio_vddl_detector"])
 def test_vddl_pin_on_its_track(spec, name):
     drawing = generator(name).draw(spec).finish()
