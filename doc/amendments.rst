@@ -220,8 +220,8 @@ Cell                Sites Function
 =================== ===== ====================================================
 esvio_level_up      36    A at VDDL level to Y at VDD level, Y at 0 V while
                           HOLD is high; lv inverter in a VDDL island
-esvio_vddl_detector see   HOLD high while VDDL cannot switch a level-up pair;
-                    LEF   one per port
+esvio_vddl_detector 33    HOLD high while VDDL cannot switch a level-up pair;
+                          one per port
 esvio_predriver     26    UP = NAND(DOUT, OE), DN = NOR(DOUT, not OE), OEH = OE
 =================== ===== ====================================================
 

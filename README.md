@@ -79,6 +79,9 @@ The table lists the cells built so far. Areas are from the drawn layouts.
 | esvio_spare | spare hv NAND2, NOR2 and inverter | 19 | 76.608 |
 | esvio_level_converter | UP (VDD) to Q and QB (VDDIO), VDDIO island | 30 | 120.96 |
 | esvio_antenna | dantenna diode from A to VSS, for antenna repair | 4 | 16.128 |
+| esvio_level_up | A (VDDL) to Y (VDD), Y low while HOLD is high, VDDL island | 36 | 145.152 |
+| esvio_vddl_detector | HOLD high while VDDL cannot switch a level-up | 33 | 133.056 |
+| esvio_predriver | UP, DN and OEH (VDD) from DOUT and OE (VDD) | 26 | 104.832 |
 
 `studies/library_compare` compares the decaps, esvio_antenna and the gates of esvio_spare with the kit's and c4m's cells in area, delay, capacitance and leakage.
 
@@ -98,6 +101,21 @@ pins are given in the table.
 | NOR_Y | output | !(NOR_A \| NOR_B) |
 | INV_A | input | inverter input |
 | INV_Y | output | !INV_A |
+
+The predriver of a bit is two esvio_level_up cells (Dout and OE) and one
+esvio_predriver, and one esvio_vddl_detector drives HOLD of every level-up
+in the port. The pins are given in the table.
+
+| Cell | Pin | Direction | Function |
+|---|---|---|---|
+| esvio_level_up | A | input, VDDL level | data from the 1.2 V core |
+| esvio_level_up | HOLD | input, VDD level | from esvio_vddl_detector, low in operation |
+| esvio_level_up | Y | output, VDD level | A & !HOLD |
+| esvio_vddl_detector | HOLD | output, VDD level | high while VDDL is too low to switch a level-up |
+| esvio_predriver | DOUT, OE | input, VDD level | from esvio_level_up |
+| esvio_predriver | UP | output | !(DOUT & OE), the pull-up gate drive, high in receive |
+| esvio_predriver | DN | output | !DOUT & OE, the pull-down gate drive, low in receive |
+| esvio_predriver | OEH | output | OE at VDD level |
 
 Views: GDS in `build/gds/esvio_core.gds`; LEF, CDL and Verilog in `lef/`,
 `cdl/` and `verilog/`; Liberty per corner in `liberty/esvio_typ.lib`,
