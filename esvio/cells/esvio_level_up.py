@@ -172,7 +172,7 @@ def draw(template):
 
     # HOLD: MN5's gate on the pin, MP4's gate over Metal2
     hold_x = canvas.pin_x(32)
-    hold = canvas.vertical(hold_x, mn5.gate.bottom, HOLD_PIN_TOP)
+    hold = canvas.vertical(hold_x, mn5.drain.bottom, HOLD_PIN_TOP)
     canvas.via1(hold_x, mn5.gate.centre[1])
     canvas.via1(hold_x, mp4.gate.centre[1])
     canvas.path([(hold_x, mp4.gate.centre[1]), (hold_x, mn5.gate.centre[1])], layer="Metal2")

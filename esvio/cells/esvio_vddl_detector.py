@@ -8,7 +8,7 @@ DIODE = (3.00, 0.30)                     # MP1 (L, W)
 UPPER = (2.50, 0.30)                     # MP2A
 LOWER = (0.50, 0.30)                     # MP2B, MP6
 SENSE = (10.00, 0.30)                    # MN1
-FIRST = ((0.60, 0.50), (0.50, 1.00))     # MN2, MP3
+FIRST = ((0.60, 1.00), (0.50, 0.30))     # MN2, MP3
 SECOND = ((0.60, 1.00), (0.50, 2.50))    # MN3, MP4
 
 # Placement, gate centres in um from the left edge
