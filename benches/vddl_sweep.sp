@@ -2,9 +2,12 @@
 * ---------------------------------------------------------------------------
 
 * Step timing
-* Each half step lasts 5 us. Near its switching level the VDDL detector
-* takes up to about 1.5 us to raise HOLD (schematic, ss and -40 C), and a
-* step whose HOLD rises inside a judged window would count as stuck.
+* VDDL steps while OE is low, and OE is high in the second half of each
+* step, so that each VDDL level is judged after the detector has had a half
+* step to settle. Near its switching level the detector takes up to about
+* 5 us to raise HOLD (extracted cells, fs at -40 C and ss at 125 C); with
+* VDDL stepping as OE rises that fell inside the judged window of the OE-high
+* half (tests/cases/vddl_sweep_step_at_oe_rise.sp).
 
 .option method=gear
 .param steps = 133  top = 1.32  fall = 10m  half = 5u  edge = 1n
@@ -19,9 +22,9 @@ vtop  vddl_top  0         {top}
 vramp vddl_top  vddl_ramp pwl(0 0 {steps*period} {steps*fall})
 vsaw  vddl      vddl_ramp pulse({fall*edge/period} {fall} {edge} {period-edge} {edge} 0 {period})
 
-* OE at the VDDL level for the first half of each step, after VDDL settles
+* OE at the VDDL level for the second half of each step
 
-vgate gate 0 pulse(0 1 {edge} {edge} {edge} {half-2*edge} {period})
+vgate gate 0 pulse(0 1 {half+edge} {edge} {edge} {half-2*edge} {period})
 boe   oe   0 v = v(vddl) * v(gate)
 vvdd  vdd  0 {vdd}
 vdout dout 0 0

@@ -586,3 +586,21 @@ not kept. The table gives each finding and what answers it.
        and bounds the time HOLD takes to rise near the switching level.
        The peak current at the switching point remains.
      - ``oeh_vddl_sweep`` at the nine corners, steps of 5 µs.
+   * - P9
+     - Found by the row itself on the extracted cells, after the review:
+       with VDDL stepping as OE rose, HOLD rose about 5 µs after the step
+       that crossed the detector's level (fs at −40 °C, and ss at 125 °C
+       in an earlier run), inside the judged window of the OE-high half,
+       which counts one stuck step. The detector's response grows without
+       bound as a step lands nearer its level, so any fixed step time can
+       meet it.
+     - moderate
+     - The first inverter of the detector switches at a lower S, so its
+       feedback acts earlier. The row steps VDDL while OE is low and raises
+       OE a half step later, so each level is judged after the detector
+       had 5 µs to settle. A step that lands within a fraction of a
+       millivolt of the level can still take longer; this is not covered.
+     - ``oeh_vddl_sweep`` at the nine corners; listed miss
+       ``plan:case:vddl_step_at_oe_rise`` with the first stimulus in
+       ``tests/cases/vddl_sweep_step_at_oe_rise.sp`` and its expected
+       failure in ``tests/test_listed_misses.py``.

@@ -38,7 +38,8 @@ def figure(log: str, name: str) -> float:
 
 def test_each_miss_is_listed():
     text = PENDING.read_text()
-    for key in ("plan:case:hold_below_1v1", "plan:case:up_during_vdd_ramp", "plan:case:oeh_ramp_vddl_present"):
+    for key in ("plan:case:hold_below_1v1", "plan:case:up_during_vdd_ramp", "plan:case:oeh_ramp_vddl_present",
+                "plan:case:vddl_step_at_oe_rise"):
         assert re.search(rf"^{re.escape(key)}\s", text, re.M), f"{key} is not in signoff/pending"
 
 
@@ -47,3 +48,24 @@ def test_each_miss_is_listed():
 def test_oeh_low_in_vdd_ramp_with_gate_loads(tmp_path):
     oeh = figure(simulate(tmp_path, "vdd_ramp_gate_load.sp", "ss", -40), "oeh_max_v")
     assert oeh <= 0.1, f"OEH reached {oeh:.3f} V while VDD ramped"
+
+
+@pytest.mark.xfail(reason="listed miss plan:case:vddl_step_at_oe_rise: HOLD can rise inside the judged window",
+                   strict=False)
+def test_vddl_sweep_with_steps_at_oe_rise(tmp_path):
+    done = subprocess.run(["signoff", "extract", "signoff/control.toml", *CELLS], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-1000:]
+    models = kit.path("libs.tech", "ngspice", "models")
+    head = ["* vddl_sweep_step_at_oe_rise.sp", f".lib {models / 'cornerMOShv.lib'} mos_fs",
+            f".lib {models / 'cornerMOSlv.lib'} mos_fs", ".temp -40", ".param vdd=3.0",
+            *(f".include {ROOT / 'build' / 'extracted' / (cell + '.spice')}" for cell in CELLS)]
+    (tmp_path / ".spiceinit").write_text(spiceinit())
+    (tmp_path / "run.sp").write_text("\n".join(head) + "\n" + (CASES / "vddl_sweep_step_at_oe_rise.sp").read_text())
+    environment = {"SPICE_USERINIT_DIR": str(tmp_path), "PATH": os.environ["PATH"]}
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, env=environment)
+    (tmp_path / "run.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, done.stdout[-1000:]
+    post = subprocess.run(["python3", str(ROOT / "benches" / "vddl_sweep.py")], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert post.returncode == 0, post.stderr
+    assert figure(post.stdout, "stuck_steps") == 0, post.stdout

@@ -201,3 +201,43 @@ def test_missing_oeh_column(tmp_path):
     done, printed = run(tmp_path)
     assert done.returncode == 1 and not printed
     assert "holds v(oeh) 0 times" in done.stderr
+
+
+# Order of OE's halves
+
+def swapped() -> dict:
+    """waves() with OE, and OEH while it follows, high in the second half of each step."""
+    columns = waves()
+    time = columns["time"]
+    half = np.maximum(np.arange(len(time)) - 1, 0) // POINTS
+    step, high = half // 2, half % 2 == 1
+    held = step >= HELD_FROM
+    return columns | {"v(oe)": np.where(high, columns["v(vddl)"], 0.0), "v(oeh)": np.where(high & ~held, VDD, 0.0)}
+
+
+def test_oe_high_in_the_second_half(tmp_path):
+    assert counts(tmp_path, swapped()) == {"stuck_steps": 0, "following_steps": HELD_FROM, "held_steps": STEPS - HELD_FROM}
+
+
+def test_second_half_order_judges_the_high_half(tmp_path):
+    assert counts(tmp_path, place(swapped(), 10, 1, 0.9, VDD - BAND * (1 + 1e-3)))["stuck_steps"] == 1
+    assert counts(tmp_path, place(swapped(), 10, 0, 0.9, BAND * (1 + 1e-3)))["stuck_steps"] == 1
+
+
+@pytest.mark.parametrize("change, words", [
+    ("flat", "has no half with OE high and one with OE low"),
+    ("order", "raises OE in the other half from the first step"),
+])
+def test_garbled_oe_fails(tmp_path, change, words):
+    columns = waves()
+    time = columns["time"]
+    half = np.maximum(np.arange(len(time)) - 1, 0) // POINTS
+    in_step = half // 2 == 20
+    if change == "flat":
+        oe = np.where(in_step, columns["v(vddl)"], columns["v(oe)"])
+    else:
+        oe = np.where(in_step, np.where(half % 2 == 1, columns["v(vddl)"], 0.0), columns["v(oe)"])
+    write(tmp_path, columns | {"v(oe)": oe})
+    done, printed = run(tmp_path)
+    assert done.returncode == 1 and "stuck_steps" not in printed
+    assert words in done.stderr
