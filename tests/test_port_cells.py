@@ -53,8 +53,9 @@ def test_level_up_island_is_apart_from_the_vdd_wells(spec):
 
 def test_detector_chain_is_one_diffusion(spec):
     drawing = generator("esvio_vddl_detector").draw(spec).finish()
-    chain = sorted((device for device in drawing.devices if device.kind == "pmos" and device.width == 0.30),
-                   key=lambda device: device.channel.left)
+    narrow = sorted((device for device in drawing.devices if device.kind == "pmos" and device.width == 0.30),
+                    key=lambda device: device.channel.left)
+    chain = narrow[:4]        # MP1, MP2A, MP2B, MP6; the first inverter's MP3 lies to their right
     assert [device.length for device in chain] == [3.00, 2.50, 0.50, 0.50]
     activ = [box for layer, box in drawing.shapes if layer == "Activ"]
     for left, right in zip(chain, chain[1:]):
