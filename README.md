@@ -37,8 +37,11 @@ The tests run the project's unit tests on a fresh build:
 `signoff/esvio.toml` (VDDIO at VDD) and the twelve of `signoff/esvio_io.toml`
 (each VDDIO mode at typ and at slow at both temperature ends), `make block` places and routes the demonstrator esvio_port4 with
 OpenROAD-flow-scripts (`doc/block.rst`), and `make signoff` characterises and
-then runs the sign-off of the row cells on what was just built and prints the
-pending list. `.ci/run` installs, tests, characterises, builds the block and
+then runs `make check`: `signoff run` of `signoff/esvio.toml`,
+`signoff/esvio_io.toml` and `signoff/control.toml` on what was just built,
+`make mixed`, and the pending list. Only a run whose last line is SIGNOFF
+PASS is signed off; `signoff/control.toml` ends SIGNOFF OPEN while rows of
+cells not built yet stand in `signoff/pending`. `.ci/run` installs, tests, characterises, builds the block and
 signs off in that order.
 
 The `esvio` command is installed in the virtual environment. It is called
