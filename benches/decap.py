@@ -4,7 +4,6 @@
 
 import math
 import os
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -19,11 +18,7 @@ FREQUENCY = "decap_frequency_hz"
 # not see a capacitor at the bench's frequency, so no capacitance is given.
 MOST_LOSS = 0.1
 
-LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
-
-
-class BenchError(Exception):
-    pass
+from waveform import BenchError, readings
 
 
 # Inputs
@@ -43,30 +38,6 @@ def cells(registry: Path = REGISTRY) -> dict:
             found[name.removeprefix(PREFIX)] = sites
     if not found:
         raise BenchError(f"{registry} names no cell with bench = \"{BENCH}\"")
-    return found
-
-
-def readings(text: str, wanted: list) -> dict:
-    """The value of each wanted name, from its one line 'name = number' in the log."""
-    seen = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match and match[1].lower() in wanted:
-            seen.setdefault(match[1].lower(), []).append(match[2])
-    found = {}
-    for name in wanted:
-        values = seen.get(name)
-        if not values:
-            raise BenchError(f"the log has no line '{name} = number'")
-        if len(values) > 1:
-            raise BenchError(f"the log gives {name} {len(values)} times")
-        try:
-            number = float(values[0])
-        except ValueError:
-            raise BenchError(f"{name} = {values[0]!r} is not a number") from None
-        if not math.isfinite(number):
-            raise BenchError(f"{name} = {values[0]} is not finite")
-        found[name] = number
     return found
 
 

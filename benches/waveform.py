@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 
 
 class BenchError(Exception):

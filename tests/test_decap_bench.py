@@ -20,6 +20,8 @@ STEP = 1e-3          # how far past a limit a case lies, as a share of it
 
 
 def load_script():
+    if str(SCRIPT.parent) not in sys.path:
+        sys.path.insert(0, str(SCRIPT.parent))
     spec = importlib.util.spec_from_file_location("decap_post", SCRIPT)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
