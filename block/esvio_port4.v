@@ -5,8 +5,8 @@
 // Dout and OE arrive at VDDL level from the core. One level-up per bit and
 // one for OE bring them to VDD, one VDDL detector holds every level-up low
 // while VDDL is absent, and one predriver per bit gives the slice's UP, DN
-// and OEH. The level converters take UP to Q at VDDIO. Until the VDDIO
-// detector exists, a tie holds VL at VDD.
+// and OEH. The level converters take UP to Q at VDDIO, with VL from the
+// VDDIO detector, which also feeds the drive detector's Vg4 select.
 //
 // The spare gates, the inverter and the buffer watch HOLD and OEH on test
 // outputs, so that every row cell is timed in the block. The spare's NAND2
@@ -21,6 +21,7 @@ module esvio_port4 (
   output [3:0] dn,
   output [3:0] oeh,
   output [3:0] q,
+  output       vg4,
   output       hold,
   output       hold_n,
   output       oeh_n,
@@ -53,7 +54,8 @@ module esvio_port4 (
   esvio_level_converter u_lc1 (.UP(up[1]), .VL(vl), .Q(q[1]), .QB());
   esvio_level_converter u_lc2 (.UP(up[2]), .VL(vl), .Q(q[2]), .QB());
   esvio_level_converter u_lc3 (.UP(up[3]), .VL(vl), .Q(q[3]), .QB());
-  esvio_tiehi u_vl_tie (.HI(vl));
+  esvio_vddio_detector u_vddio_detector (.VL(vl));
+  esvio_drive_detector u_drive_detector (.VL(vl), .VG4(vg4));
 
   // test outputs
   esvio_buf_1 u_buf_hold (.A(hold_raw), .Y(hold));

@@ -47,7 +47,9 @@ each.
      - serious
      - The paper's sense is kept: VL = VDD in all modes, 0 V only when VDDIO
        exceeds VDD.
-     - Not built yet (esvio_vddio_detector, row ``plan:row:vl_dc``).
+     - esvio_vddio_detector: rows ``vl_powered`` (VDDIO 1.104 to 3.0 V)
+       and ``vl_vddio_first`` of ``signoff/control.toml`` at the nine
+       corners.
    * - R3
      - A Vbias cascode in the level converter leaves Q low at 0.60 to 0.78 V,
        so PM201 is subthreshold in the 1.2 V mode.
@@ -188,8 +190,11 @@ case stands in ``signoff/pending``.
        holder Q ends within 1 µV of VDDIO; the same deck's second converter,
        holder off, keeps Q at 0.03 to 0.09 V (``signoff sim
        signoff/esvio_io.toml level_converter_vddio_first``), so the case held
-       for the plan. The rows with VL from the VDDIO detector and PAD held
-       low are not built yet (``plan:case:vddio_first``).
+       for the plan. Row ``q_vddio_first_detector`` of
+       ``signoff/control.toml`` takes VL from esvio_vddio_detector (VDD at
+       0 V, VDDIO at each lower mode's nominal and ±8%) at the nine
+       corners. The rows with PAD held low need the slice
+       (``plan:case:vddio_first``).
    * - S3
      - Vnwell2 tracking PAD while driving 1 forward-biases PM202's source
        junction by up to VDDIO on each rising edge.
@@ -392,7 +397,11 @@ the project's coverage of each.
        VDD rail (5 to 117 µA) and lifts an open VDD rail to 2.4 V.
      - moderate
      - No VDD branch; the Vg4 rail is VDDIO.
-     - Not built yet (esvio_drive_detector).
+     - esvio_drive_detector is two inverters fed from VDDIO, with no device
+       on VDD. Rows ``vdd_current_vddio_first`` and
+       ``vdd_open_vddio_first`` of ``signoff/control.toml`` (both
+       detectors and a converter, VDDIO from 1.104 V to 3.3 V) at the nine
+       corners (CI's signoff step).
    * - F5
      - signoff applies one process to both device families, so the gating
        corner with hv at sf and lv at ss cannot be set.
