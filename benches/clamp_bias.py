@@ -1,0 +1,198 @@
+# ---------------------------------------------------------------------------
+# clamp_bias.py  Vbias of esvio_clamp_bias from the hv thresholds
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "esvio_clamp_bias.spice"
+LIBRARY = Path("ihp-sg13g2") / "libs.tech" / "ngspice"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+DATA = "thresholds.txt"
+
+# Forced current, as log10 of amperes, swept in one DC run
+DECADES = (-14.0, -5.0)
+STEP = 0.02
+
+DEVICE = re.compile(r"^\s*x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+l=([\d.]+)u\s+w=([\d.]+)u\s*$",
+                    re.I)
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|"
+                   r"unable to find definition|could not find|unknown model type|no such command|unable to open|"
+                   r"undefined parameter|can't evaluate", re.I | re.M)
+
+
+class BiasError(Exception):
+    pass
+
+
+# Topology from the schematic
+
+def stack(text: str) -> tuple:
+    """(NMOS (L, W), [PMOS (L, W) from VSS upward]) of the cell, which must be
+    one diode-connected hv NMOS from VDD to VBIAS over a chain of
+    diode-connected hv PMOS from VBIAS to VSS, every PMOS bulk on VDD."""
+    body = re.search(r"(?ims)^\.subckt\s+esvio_clamp_bias\s+vbias\s+vdd\s+vss\s*$(.*?)^\.ends\b", text)
+    if not body:
+        raise BiasError("no subcircuit esvio_clamp_bias VBIAS VDD VSS")
+    nmos, pmos = [], {}
+    for line in body[1].splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        match = DEVICE.match(line)
+        if not match:
+            raise BiasError(f"unexpected line in esvio_clamp_bias: {line.strip()}")
+        drain, gate, source, bulk = (node.upper() for node in match.group(2, 3, 4, 5))
+        size = (float(match[7]), float(match[8]))
+        if match[6].lower() == "sg13_hv_nmos":
+            if (drain, gate, source, bulk) != ("VDD", "VDD", "VBIAS", "VSS"):
+                raise BiasError(f"NMOS X{match[1]} is not the diode from VDD to VBIAS")
+            nmos.append(size)
+        else:
+            if gate != drain or bulk != "VDD" or source in pmos:
+                raise BiasError(f"PMOS X{match[1]} is not a diode with its bulk on VDD")
+            pmos[source] = (drain, size)
+    if len(nmos) != 1:
+        raise BiasError(f"{len(nmos)} NMOS in esvio_clamp_bias, not one")
+    chain, node = [], "VBIAS"
+    while node in pmos:
+        node, size = pmos.pop(node)
+        chain.append(size)
+    if node != "VSS" or pmos or not chain:
+        raise BiasError("the PMOS do not form one chain from VBIAS to VSS")
+    return nmos[0], chain[::-1]
+
+
+# Single-device deck
+
+def kit(pdk_root: str | None) -> Path:
+    if not pdk_root:
+        raise BiasError("PDK_ROOT is not set")
+    folder = Path(pdk_root) / LIBRARY
+    for name in ("models/cornerMOShv.lib", "osdi/psp103.osdi"):
+        if not (folder / name).is_file():
+            raise BiasError(f"the kit file {folder / name} does not exist")
+    return folder
+
+
+def deck(models: Path, process: str, temperature: float, vdd: float, nmos: tuple, chain: list) -> str:
+    """Each device alone, diode-connected and fed the same forced current.
+    Stage k's drain sits at stage k-1's source through a unity VCVS, so no
+    device loads another."""
+    if process not in PROCESSES:
+        raise BiasError(f"process {process!r} is none of {', '.join(PROCESSES)}")
+    current = "i=pow(10, v(exponent))"
+    lines = ["* clamp_bias thresholds", f".lib {models / 'models' / 'cornerMOShv.lib'} mos_{process}",
+             f".temp {temperature}", ".options gmin=1e-15", f"vdd vdd 0 {vdd}", "vexponent exponent 0 0", "vfloor s0 0 0"]
+    for stage, (length, width) in enumerate(chain, 1):
+        lines += [f"e{stage} d{stage} 0 s{stage - 1} 0 1",
+                  f"xp{stage} d{stage} d{stage} s{stage} vdd sg13_hv_pmos l={length:.2f}u w={width:.2f}u",
+                  f"b{stage} 0 s{stage} {current}"]
+    lines += [f"xn vdd vdd sn 0 sg13_hv_nmos l={nmos[0]:.2f}u w={nmos[1]:.2f}u", f"bn sn 0 {current}"]
+    probes = " ".join(["v(exponent)", *(f"v(s{stage})" for stage in range(1, len(chain) + 1)), "v(sn)"])
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc vexponent {DECADES[0]} {DECADES[1]} {STEP}", f"wrdata {DATA} {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(models: Path) -> str:
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck",
+                      *(f"osdi {path}" for path in sorted((models / "osdi").glob("*.osdi")))]) + "\n"
+
+
+def curves(path: Path, stages: int) -> dict:
+    """log10 current, stage sources and NMOS source from the wrdata table."""
+    if not path.is_file():
+        raise BiasError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    wanted = ["v(exponent)", *(f"v(s{stage})" for stage in range(1, stages + 1)), "v(sn)"]
+    if not lines or [name.lower() for name in lines[0][1:]] != wanted:
+        raise BiasError(f"{path}: the first line does not name {' '.join(wanted)}")
+    try:
+        data = np.array([[float(word) for word in line[1:]] for line in lines[1:]])
+    except ValueError:
+        raise BiasError(f"{path}: a value is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(wanted) or not np.all(np.isfinite(data)):
+        raise BiasError(f"{path} holds no full table of finite values")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BiasError(f"{path}: the current does not rise")
+    return {"exponent": data[:, 0], "sources": data[:, 1:-1].T, "nmos_source": data[:, -1]}
+
+
+# Topology
+
+def solve(exponent, sources, nmos_source) -> dict:
+    """Where the chain's top meets the NMOS source, interpolated in log current.
+    Each stage drop there is that PMOS's constant-current threshold with its
+    own source-bulk voltage, and VDD less the NMOS source is the NMOS's."""
+    exponent, nmos_source = np.asarray(exponent, float), np.asarray(nmos_source, float)
+    sources = np.atleast_2d(np.asarray(sources, float))
+    if exponent.ndim != 1 or len(exponent) < 2 or sources.shape[1] != len(exponent) or nmos_source.shape != exponent.shape:
+        raise BiasError("the curves have unequal lengths")
+    if not (np.all(np.isfinite(sources)) and np.all(np.isfinite(nmos_source)) and np.all(np.isfinite(exponent))):
+        raise BiasError("a curve holds a value that is not finite")
+    gap = sources[-1] - nmos_source
+    crossing = np.nonzero((gap[:-1] < 0) & (gap[1:] >= 0))[0]
+    if len(crossing) != 1:
+        raise BiasError(f"the chain meets the NMOS {len(crossing)} times in the swept currents, not once")
+    index = crossing[0]
+    share = -gap[index] / (gap[index + 1] - gap[index])
+    at = lambda curve: curve[index] + share * (curve[index + 1] - curve[index])
+    tops = [at(curve) for curve in sources]
+    drops = [top - below for top, below in zip(tops, [0.0, *tops[:-1]])]
+    return {"vbias": tops[-1], "current": 10 ** at(exponent), "drops": drops}
+
+
+def compute(process: str, temperature: float, vdd: float, folder: Path, schematic: Path = SCHEMATIC) -> dict:
+    """Vbias from single-device runs at one corner; any ngspice error fails."""
+    if not schematic.is_file():
+        raise BiasError(f"{schematic} does not exist")
+    nmos, chain = stack(schematic.read_text())
+    models = kit(os.environ.get("PDK_ROOT"))
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / DATA).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(models))
+    (folder / "thresholds.sp").write_text(deck(models, process, temperature, vdd, nmos, chain))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", "thresholds.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "thresholds.log").write_text(log)
+    if done.returncode != 0 or (found := ERROR.search(log)):
+        raise BiasError(f"ngspice failed in {folder}: " + (found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"))
+    table = curves(folder / DATA, len(chain))
+    found = solve(table["exponent"], table["sources"], table["nmos_source"])
+    found["vtn"] = vdd - found["vbias"]
+    return found
+
+
+def report(found: dict) -> list:
+    lines = [f"vbias_computed_v = {found['vbias']:.6f}", f"stack_current_a = {found['current']:.6e}",
+             f"vtn_v = {found['vtn']:.6f}"]
+    return lines + [f"vtp{stage}_v = {drop:.6f}" for stage, drop in enumerate(found["drops"], 1)]
+
+
+def main(argv: list) -> int:
+    parser = argparse.ArgumentParser(prog="clamp_bias.py")
+    parser.add_argument("--process", default="tt")
+    parser.add_argument("--temp", type=float, default=25.0)
+    parser.add_argument("--vdd", type=float, default=3.3)
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "clamp_bias")
+    options = parser.parse_args(argv[1:])
+    try:
+        found = compute(options.process, options.temp, options.vdd, options.folder)
+    except BiasError as error:
+        print(f"clamp_bias.py: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report(found)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
