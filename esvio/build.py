@@ -33,7 +33,8 @@ def verilog_text(name: str, library, source: str) -> str:
         from .char.settings import settings
         pick = settings()["pick"]
         delays = views.specify_delays(library, name, pick["verilog_slew"], pick["verilog_load"])
-    return views.verilog(circuit, delays, source, registry.entry(name).bias_levels())
+    entry = registry.entry(name)
+    return views.verilog(circuit, delays, source, entry.bias_levels(), entry.has_logic)
 
 
 def _has_cell(library, name: str) -> bool:

@@ -44,11 +44,22 @@ def cdl(circuit: Subcircuit) -> str:
 
 # Verilog
 
-def verilog(circuit: Subcircuit, delays: dict | None = None, source: str = "", bias: dict | None = None) -> str:
+def verilog(circuit: Subcircuit, delays: dict | None = None, source: str = "", bias: dict | None = None,
+            has_logic: bool = True) -> str:
     """Function from the schematic; delays {(input, output): (rise ns, fall ns)} from Liberty.
-    Bias inputs, held at one level in operation, are left out of the model."""
+    Bias inputs, held at one level in operation, are left out of the model.
+
+    A cell without logic, whose bench stands in for it, gets its signal ports
+    and no function. Its ratioed devices would read as a short to the switch
+    model (esvio_clamp_bias joins VDD to VSS through its stack)."""
     has_devices = circuit.devices or circuit.diodes
-    function = logic.evaluate(circuit, bias) if has_devices else logic.Function([], [], {(): {}})
+    if not has_logic:
+        kinds = logic.directions(circuit)
+        signals = [p for p in circuit.ports if p not in logic.SUPPLIES]
+        function = logic.Function([p for p in signals if kinds[p] == "input"],
+                                  [p for p in signals if kinds[p] == "output"], {})
+    else:
+        function = logic.evaluate(circuit, bias) if has_devices else logic.Function([], [], {(): {}})
     held = list(bias or {})
     ports = [p for p in circuit.ports if p in function.inputs + held + function.outputs]
     lines = [header(f"{circuit.name}.v", "esvio build core and esvio char (esvio/views.py)",
@@ -58,7 +69,7 @@ def verilog(circuit: Subcircuit, delays: dict | None = None, source: str = "", b
     lines += ["`timescale 1ns/1ps", "`celldefine", f"module {circuit.name} ({', '.join(ports)});"]
     lines += [f"  input {p};" for p in function.inputs + held]
     lines += [f"  output {p};" for p in function.outputs]
-    for output in function.outputs:
+    for output in function.outputs if has_logic else []:
         lines.append(f"  assign {output} = {logic.expression(function, output)};")
     if delays:
         lines.append("  specify")
