@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_port_cells.py  level-up, VDDL detector and predriver generators
+# test_port_cells.py  predriver path and clamping bias generators
 # ---------------------------------------------------------------------------
 
 import pytest
@@ -9,7 +9,7 @@ from esvio.canvas import THIN_MODEL
 from esvio.cells import generator
 from esvio.paths import ROOT
 
-CELLS = ["esvio_level_up", "esvio_vddl_detector", "esvio_predriver"]
+CELLS = ["esvio_level_up", "esvio_vddl_detector", "esvio_predriver", "esvio_clamp_bias"]
 
 
 @pytest.fixture(scope="module")
@@ -81,3 +81,24 @@ def test_signal_pins_on_the_pin_grid(spec, name):
         if pin.layer == "Metal1" and pin.use == "SIGNAL":
             place = (pin.rect.centre[0] - spec["pins.offset"]) / spec["pins.grid"]
             assert place == pytest.approx(round(place), abs=1e-6), pin.name
+
+
+def test_clamp_bias_stages_are_one_diffusion(spec):
+    drawing = generator("esvio_clamp_bias").draw(spec).finish()
+    stages = sorted((device for device in drawing.devices if device.kind == "pmos"),
+                    key=lambda device: device.channel.left)
+    assert [(device.length, device.width) for device in stages] == [(0.50, 0.30), (0.50, 0.30)]
+    lower, upper = stages
+    activ = [box for layer, box in drawing.shapes if layer == "Activ"]
+    assert any((box.left, box.right) == (lower.activ.right, upper.activ.left) for box in activ)
+
+
+def test_clamp_bias_pin_on_both_sources(spec):
+    drawing = generator("esvio_clamp_bias").draw(spec).finish()
+    pin = next(pin for pin in drawing.pins if pin.name == "VBIAS")
+    upper = max((device for device in drawing.devices if device.kind == "pmos"), key=lambda device: device.channel.left)
+    pull_up = next(device for device in drawing.devices if device.kind == "nmos")
+    for landing in (upper.source, pull_up.source):
+        assert pin.rect.left <= landing.centre[0] <= pin.rect.right
+        assert pin.rect.bottom <= landing.bottom and landing.top <= pin.rect.top
+

@@ -1,0 +1,142 @@
+# ---------------------------------------------------------------------------
+# test_clamp_bias.py  Vbias from the thresholds and its post script
+# ---------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from esvio.paths import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import clamp_bias                      # noqa: E402
+import clamp_bias_dc                   # noqa: E402
+
+POST = ROOT / "benches" / "clamp_bias_dc.py"
+LIMITS = ROOT / "signoff" / "control.limits.toml"
+STEP = 1e-3          # how far past a limit a case lies, as a share of it
+
+
+def limit() -> float:
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    return next(row["max"] for row in rows if row["figure"] == "clamp_bias_dc.vbias_error_v")
+
+
+# Topology
+
+def test_hand_calculation():
+    # Two stages, currents 1 nA and 10 nA. Chain top 2.1 V then 2.3 V, NMOS
+    # source 2.5 V then 2.1 V, so the gap is -0.4 V then +0.2 V and they meet
+    # two thirds of a decade up: Vbias = 2.1 + 0.2 * 2/3 = 2.2333 V at
+    # 10^(-8.333) = 4.64 nA. Stage 1 drops 1.0 + 0.1 * 2/3 = 1.0667 V and
+    # stage 2 the rest, 1.1667 V.
+    found = clamp_bias.solve([-9.0, -8.0], [[1.0, 1.1], [2.1, 2.3]], [2.5, 2.1])
+    assert found["vbias"] == pytest.approx(2.23333, abs=1e-4)
+    assert found["current"] == pytest.approx(4.6416e-9, rel=1e-3)
+    assert found["drops"] == pytest.approx([1.06667, 1.16667], abs=1e-4)
+
+
+def test_no_crossing_fails():
+    with pytest.raises(clamp_bias.BiasError, match="0 times"):
+        clamp_bias.solve([-9.0, -8.0], [[1.0, 1.1], [2.1, 2.3]], [2.9, 2.8])
+
+
+def test_unequal_curves_fail():
+    with pytest.raises(clamp_bias.BiasError, match="unequal"):
+        clamp_bias.solve([-9.0, -8.0], [[1.0, 1.1], [2.1, 2.3]], [2.5])
+
+
+def test_schematic_stack():
+    nmos, chain = clamp_bias.stack(clamp_bias.SCHEMATIC.read_text())
+    assert nmos == (1.00, 0.30)
+    assert chain == [(0.50, 0.30), (0.50, 0.30)]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMP1 VSS VSS X VDD", "XMP1 VSS VSS X X", "bulk on VDD"),
+    ("XMP2 X X VBIAS VDD", "XMP2 Y Y VBIAS VDD", "one chain"),
+    ("XMN1 VDD VDD VBIAS VSS", "XMN1 VDD VBIAS VBIAS VSS", "diode from VDD"),
+    ("l=0.50u w=0.30u", "l=0.5Ou w=0.30u", "unexpected line"),
+    (".subckt esvio_clamp_bias", ".subckt esvio_clamp", "no subcircuit"),
+])
+def test_garbled_schematic_fails(old, new, message):
+    text = clamp_bias.SCHEMATIC.read_text()
+    assert old in text
+    with pytest.raises(clamp_bias.BiasError, match=message):
+        clamp_bias.stack(text.replace(old, new, 1))
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / clamp_bias.DATA
+    path.write_text(" v-sweep v(exponent) v(s1) v(s2) v(sn)\n-9 -9 1.0 2.1 2.5\n-8 -8 1.1 2.3 x\n")
+    with pytest.raises(clamp_bias.BiasError, match="not a number"):
+        clamp_bias.curves(path, 2)
+    with pytest.raises(clamp_bias.BiasError, match="does not exist"):
+        clamp_bias.curves(tmp_path / "missing.txt", 2)
+
+
+def test_unknown_process_fails(tmp_path):
+    with pytest.raises(clamp_bias.BiasError, match="nokit"):
+        clamp_bias.deck(tmp_path, "nokit", 25, 3.3, (1.0, 0.3), [(0.5, 0.3)])
+
+
+# Error figure against its limit
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_error_just_past_the_limit(sign):
+    bar = limit()
+    computed = 2.25
+    assert clamp_bias_dc.error(computed + sign * bar * (1 + STEP), computed) > bar
+    assert clamp_bias_dc.error(computed + sign * bar * (1 - STEP), computed) <= bar
+
+
+# Post script
+
+def post(folder, log: str | None, **corner) -> subprocess.CompletedProcess:
+    if log is not None:
+        (folder / "run.log").write_text(log)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment |= {"SIGNOFF_DIR": str(folder)} | {f"SIGNOFF_{key.upper()}": str(value) for key, value in corner.items()}
+    return subprocess.run([sys.executable, str(POST)], env=environment, capture_output=True, text=True)
+
+
+def test_post_without_log_fails(tmp_path):
+    done = post(tmp_path, None, process="tt", temp=25, vdd=3.3)
+    assert done.returncode == 1 and "run.log" in done.stderr
+
+
+def test_post_with_garbled_vbias_fails(tmp_path):
+    done = post(tmp_path, "vbias_v = 2.2.5\n", process="tt", temp=25, vdd=3.3)
+    assert done.returncode == 1 and "not a number" in done.stderr
+
+
+def test_post_without_corner_fails(tmp_path):
+    done = post(tmp_path, "vbias_v = 2.25\n", temp=25, vdd=3.3)
+    assert done.returncode == 1 and "SIGNOFF_PROCESS" in done.stderr
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
+def test_post_at_typ(tmp_path):
+    # 2.2548 V is the schematic's Vbias at tt, 25 C, VDD 3.3 V
+    done = post(tmp_path, "vbias_v = 2.2548\n", process="tt", temp=25, vdd=3.3)
+    assert done.returncode == 0, done.stderr
+    lines = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(lines["vbias_computed_v"]) == pytest.approx(2.2548, abs=1e-3)
+    assert float(lines["vbias_error_v"]) < 1e-3
+    drops = float(lines["vtp1_v"]) + float(lines["vtp2_v"])
+    assert drops == pytest.approx(float(lines["vbias_computed_v"]), abs=1e-6)
+
+
+# Verilog view without logic
+
+def test_verilog_has_the_port_and_no_function():
+    from esvio import logic, netlist, views
+    circuit = netlist.read(clamp_bias.SCHEMATIC)
+    with pytest.raises(logic.LogicError):
+        logic.evaluate(circuit)
+    text = views.verilog(circuit, has_logic=False)
+    assert "module esvio_clamp_bias (VBIAS);" in text and "output VBIAS;" in text
+    assert "assign" not in text
