@@ -21,6 +21,10 @@ DATA = "thresholds.txt"
 DECADES = (-14.0, -5.0)
 STEP = 0.02
 
+# Constant-current threshold: the current per square at which a device's
+# gate-source voltage is its threshold
+DENSITY = 100e-9
+
 DEVICE = re.compile(r"^\s*x(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+l=([\d.]+)u\s+w=([\d.]+)u\s*$",
                     re.I)
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|timestep too small|"
@@ -125,28 +129,25 @@ def curves(path: Path, stages: int) -> dict:
     return {"exponent": data[:, 0], "sources": data[:, 1:-1].T, "nmos_source": data[:, -1]}
 
 
-# Topology
+# Thresholds
 
-def solve(exponent, sources, nmos_source) -> dict:
-    """Where the chain's top meets the NMOS source, interpolated in log current.
-    Each stage drop there is that PMOS's constant-current threshold with its
-    own source-bulk voltage, and VDD less the NMOS source is the NMOS's."""
-    exponent, nmos_source = np.asarray(exponent, float), np.asarray(nmos_source, float)
+def threshold_sum(exponent, sources, squares: float) -> dict:
+    """The chain's PMOS thresholds, each at DENSITY times its W/L and with its
+    own source-bulk voltage in the chain, and their sum, the computed Vbias."""
+    exponent = np.asarray(exponent, float)
     sources = np.atleast_2d(np.asarray(sources, float))
-    if exponent.ndim != 1 or len(exponent) < 2 or sources.shape[1] != len(exponent) or nmos_source.shape != exponent.shape:
+    if exponent.ndim != 1 or len(exponent) < 2 or sources.shape[1] != len(exponent):
         raise BiasError("the curves have unequal lengths")
-    if not (np.all(np.isfinite(sources)) and np.all(np.isfinite(nmos_source)) and np.all(np.isfinite(exponent))):
+    if not (np.all(np.isfinite(sources)) and np.all(np.isfinite(exponent))):
         raise BiasError("a curve holds a value that is not finite")
-    gap = sources[-1] - nmos_source
-    crossing = np.nonzero((gap[:-1] < 0) & (gap[1:] >= 0))[0]
-    if len(crossing) != 1:
-        raise BiasError(f"the chain meets the NMOS {len(crossing)} times in the swept currents, not once")
-    index = crossing[0]
-    share = -gap[index] / (gap[index + 1] - gap[index])
-    at = lambda curve: curve[index] + share * (curve[index + 1] - curve[index])
-    tops = [at(curve) for curve in sources]
+    if not squares > 0:
+        raise BiasError(f"W/L of {squares} gives no threshold current")
+    wanted = np.log10(DENSITY * squares)
+    if not exponent[0] <= wanted <= exponent[-1]:
+        raise BiasError(f"the threshold current {10 ** wanted:.3g} A lies outside the swept currents")
+    tops = [float(np.interp(wanted, exponent, curve)) for curve in sources]
     drops = [top - below for top, below in zip(tops, [0.0, *tops[:-1]])]
-    return {"vbias": tops[-1], "current": 10 ** at(exponent), "drops": drops}
+    return {"vbias": tops[-1], "current": 10 ** wanted, "drops": drops}
 
 
 def compute(process: str, temperature: float, vdd: float, folder: Path, schematic: Path = SCHEMATIC) -> dict:
@@ -167,14 +168,14 @@ def compute(process: str, temperature: float, vdd: float, folder: Path, schemati
     if done.returncode != 0 or (found := ERROR.search(log)):
         raise BiasError(f"ngspice failed in {folder}: " + (found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"))
     table = curves(folder / DATA, len(chain))
-    found = solve(table["exponent"], table["sources"], table["nmos_source"])
-    found["vtn"] = vdd - found["vbias"]
-    return found
+    ratios = {round(width / length, 9) for length, width in chain}
+    if len(ratios) != 1:
+        raise BiasError("the chain's PMOS differ in W/L, so no one threshold current serves them")
+    return threshold_sum(table["exponent"], table["sources"], ratios.pop())
 
 
 def report(found: dict) -> list:
-    lines = [f"vbias_computed_v = {found['vbias']:.6f}", f"stack_current_a = {found['current']:.6e}",
-             f"vtn_v = {found['vtn']:.6f}"]
+    lines = [f"vbias_computed_v = {found['vbias']:.6f}", f"threshold_current_a = {found['current']:.6e}"]
     return lines + [f"vtp{stage}_v = {drop:.6f}" for stage, drop in enumerate(found["drops"], 1)]
 
 

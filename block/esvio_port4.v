@@ -6,7 +6,8 @@
 // one for OE bring them to VDD, one VDDL detector holds every level-up low
 // while VDDL is absent, and one predriver per bit gives the slice's UP, DN
 // and OEH. The level converters take UP to Q at VDDIO, with VL from the
-// VDDIO detector, which also feeds the drive detector's Vg4 select.
+// VDDIO detector, which also feeds the drive detector's Vg4 select. The
+// clamping bias has no consumer in this release and goes to a test output.
 //
 // The spare gates, the inverter and the buffer watch HOLD and OEH on test
 // outputs, so that every row cell is timed in the block. The spare's NAND2
@@ -22,6 +23,7 @@ module esvio_port4 (
   output [3:0] oeh,
   output [3:0] q,
   output       vg4,
+  output       vbias,
   output       hold,
   output       hold_n,
   output       oeh_n,
@@ -56,6 +58,7 @@ module esvio_port4 (
   esvio_level_converter u_lc3 (.UP(up[3]), .VL(vl), .Q(q[3]), .QB());
   esvio_vddio_detector u_vddio_detector (.VL(vl));
   esvio_drive_detector u_drive_detector (.VL(vl), .VG4(vg4));
+  esvio_clamp_bias u_clamp_bias (.VBIAS(vbias));
 
   // test outputs
   esvio_buf_1 u_buf_hold (.A(hold_raw), .Y(hold));

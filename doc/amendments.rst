@@ -384,3 +384,13 @@ library was asked for, so the cell stays in this release with Vbias on a
 test pin of the demonstrator. Its DC bench limits its supply current to
 1 uA at every corner and both temperature ends, so that it takes at most a
 third of the 10 uW static power budget.
+
+As built, esvio_clamp_bias is one diode-connected hv NMOS from VDD on top of
+two diode-connected hv PMOS to VSS, with Vbias at the top of the PMOS chain
+(2.05 V at ss and 3.0 V to 2.26 V at tt and 3.3 V), not the paper's five
+stages: with the hv thresholds of about 1.0 to 1.3 V and the body effect of
+PMOS bulks on VDD, a third stage would leave the NMOS almost no gate drive at
+VDD 3.0 V. Its supply current is 21 pA at ss and -40 C and 0.32 uA at ff and
+125 C. ``benches/clamp_bias.py`` computes Vbias from single-device sweeps of
+the same hv devices at the corner; it finds a netlist or sizing error, not an
+error of the models.

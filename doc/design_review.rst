@@ -11,7 +11,7 @@ second reading of the plan filed five more cases, and the changes of
 ``doc/amendments.rst`` went through a review of their own. A review of the
 library as built found island cells that broke a dense block, and the
 template change that answers it went to a design review of its own, as did
-the predriver path as built. This document
+the predriver path and the detectors and clamping bias as built. This document
 lists every finding with its failing case, its severity, the fix, and the
 test or run that covers it. A finding
 whose part does not exist yet says so and stands in ``signoff/pending``.
@@ -613,3 +613,78 @@ not kept. The table gives each finding and what answers it.
        ``plan:case:vddl_step_at_oe_rise`` with the first stimulus in
        ``tests/cases/vddl_sweep_step_at_oe_rise.sp`` and its expected
        failure in ``tests/test_listed_misses.py``.
+
+8 Review of the detectors and the clamping bias
+===============================================
+
+esvio_vddio_detector, esvio_drive_detector and esvio_clamp_bias went to a
+reader who saw only the requirements, the schematics and the bias
+computation, and who ran ngspice cases of the schematics with the level
+converter. Its decks ran outside the project and are not kept. The table
+gives each finding and what answers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - Q1
+     - With VDDIO at 2.7 or 3.3 V and VDD between about 0.9 and 2.2 V both
+       detectors conduct from VDDIO: 32.5 and 41.2 µA at ff, −40 °C, and
+       124.5 µA peak over a 1 ms VDD ramp.
+     - moderate
+     - None yet. Driving the drive detector from the detector's inner node,
+       and a long first PMOS, would cut it.
+     - Listed miss ``plan:case:detector_ramp_current``.
+   * - Q2
+     - While VDD ramps with UP at 0 V, the converter's holder (0.30 µm)
+       loses to MN1 at VDD 0.71 to 1.02 V, before VL releases it at 1.06
+       to 1.36 V, so Q falls more than 0.1 V below VDDIO.
+     - moderate
+     - None yet; the holder must win up to VL's switching point.
+     - Listed miss ``plan:case:holder_before_vl``.
+   * - Q3
+     - At VDDIO 1.104 V, VL and VG4 switch on at VDD 0.52 to 0.60 V.
+     - moderate
+     - None yet; a fixed switching level near 2 V was proposed.
+     - Listed miss ``plan:case:vl_at_low_vdd``.
+   * - Q4
+     - The first bias computation took each device's voltage at the stack's
+       own current, so it agreed with the cell within 3 µV whatever the
+       design.
+     - moderate
+     - ``benches/clamp_bias.py`` now takes each PMOS threshold at 100 nA
+       per square; the row then misses by up to 0.31 V at six of nine
+       corners.
+     - ``vbias_error`` of ``signoff/control.toml``, pending as
+       ``control:spec:vbias_error``; ``tests/test_clamp_bias.py`` compares
+       the computation with a hand calculation.
+   * - Q5
+     - The cell is a two-stage diode ladder, not the paper's per-stage
+       clamp; Vbias moves 0.7 V per volt of VDD.
+     - moderate
+     - None yet; the per-stage clamp is the fix for Q4 too.
+     - ``control:spec:vbias_error``.
+   * - Q6
+     - 1 nA on the Vbias pin moves Vbias by +135 and −77 mV at ss,
+       −40 °C, where the stack carries 21 pA.
+     - moderate
+     - None yet; the cold-corner current should be raised to 1 nA or more.
+     - Listed miss ``plan:case:clamp_bias_pin_leakage``.
+   * - Q7
+     - 10 ns supply edges give glitches of up to 1.13 V on VG4 and a 0.36 V
+       droop of Q.
+     - minor
+     - None; to be judged with the slice.
+     - Not covered.
+   * - Q8
+     - The DC solution of an open VDD rail did not converge at ff, −40 °C
+       (VDDIO 2.6 V), and ngspice returned a point that does not balance.
+     - minor
+     - None yet in ``benches/vddio_first.sp``, which reads the open rail
+       at an operating point.
+     - Not covered.

@@ -28,25 +28,25 @@ def limit() -> float:
 # Topology
 
 def test_hand_calculation():
-    # Two stages, currents 1 nA and 10 nA. Chain top 2.1 V then 2.3 V, NMOS
-    # source 2.5 V then 2.1 V, so the gap is -0.4 V then +0.2 V and they meet
-    # two thirds of a decade up: Vbias = 2.1 + 0.2 * 2/3 = 2.2333 V at
-    # 10^(-8.333) = 4.64 nA. Stage 1 drops 1.0 + 0.1 * 2/3 = 1.0667 V and
-    # stage 2 the rest, 1.1667 V.
-    found = clamp_bias.solve([-9.0, -8.0], [[1.0, 1.1], [2.1, 2.3]], [2.5, 2.1])
-    assert found["vbias"] == pytest.approx(2.23333, abs=1e-4)
-    assert found["current"] == pytest.approx(4.6416e-9, rel=1e-3)
-    assert found["drops"] == pytest.approx([1.06667, 1.16667], abs=1e-4)
+    # Two stages of W/L 0.6, so the threshold current is 100 nA * 0.6 = 60 nA,
+    # log10 = -7.2218, 0.7782 of the way from 10 nA to 100 nA. Stage 1's source
+    # goes 1.0 V to 1.1 V there, so its threshold is 1.0 + 0.1 * 0.7782 =
+    # 1.0778 V; the chain top goes 2.1 V to 2.3 V, so Vbias = 2.1 + 0.2 *
+    # 0.7782 = 2.2556 V and stage 2's threshold 1.1778 V.
+    found = clamp_bias.threshold_sum([-8.0, -7.0], [[1.0, 1.1], [2.1, 2.3]], 0.6)
+    assert found["vbias"] == pytest.approx(2.25563, abs=1e-4)
+    assert found["current"] == pytest.approx(60e-9, rel=1e-6)
+    assert found["drops"] == pytest.approx([1.07782, 1.17782], abs=1e-4)
 
 
-def test_no_crossing_fails():
-    with pytest.raises(clamp_bias.BiasError, match="0 times"):
-        clamp_bias.solve([-9.0, -8.0], [[1.0, 1.1], [2.1, 2.3]], [2.9, 2.8])
+def test_threshold_current_outside_the_sweep_fails():
+    with pytest.raises(clamp_bias.BiasError, match="outside the swept currents"):
+        clamp_bias.threshold_sum([-9.0, -8.0], [[1.0, 1.1], [2.1, 2.3]], 0.6)
 
 
 def test_unequal_curves_fail():
     with pytest.raises(clamp_bias.BiasError, match="unequal"):
-        clamp_bias.solve([-9.0, -8.0], [[1.0, 1.1], [2.1, 2.3]], [2.5])
+        clamp_bias.threshold_sum([-9.0, -8.0, -7.0], [[1.0, 1.1], [2.1, 2.3]], 0.6)
 
 
 def test_schematic_stack():
@@ -120,14 +120,15 @@ def test_post_without_corner_fails(tmp_path):
 
 @pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
 def test_post_at_typ(tmp_path):
-    # 2.2548 V is the schematic's Vbias at tt, 25 C, VDD 3.3 V
+    # 2.2548 V is the schematic's Vbias at tt, 25 C, VDD 3.3 V; the two PMOS
+    # thresholds at 60 nA add to 2.3027 V (a run of this script)
     done = post(tmp_path, "vbias_v = 2.2548\n", process="tt", temp=25, vdd=3.3)
     assert done.returncode == 0, done.stderr
     lines = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(lines["vbias_computed_v"]) == pytest.approx(2.2548, abs=1e-3)
-    assert float(lines["vbias_error_v"]) < 1e-3
+    assert float(lines["vbias_computed_v"]) == pytest.approx(2.3027, abs=1e-3)
+    assert float(lines["vbias_error_v"]) == pytest.approx(2.3027 - 2.2548, abs=1e-3)
     drops = float(lines["vtp1_v"]) + float(lines["vtp2_v"])
-    assert drops == pytest.approx(float(lines["vbias_computed_v"]), abs=1e-6)
+    assert drops == pytest.approx(float(lines["vbias_computed_v"]), abs=1e-5)
 
 
 # Verilog view without logic

@@ -112,3 +112,24 @@ def test_every_input_has_a_capacitance(converters):
                         assert pin[key] is not None and float(pin[key]) > 0, (path.stem, pin_name, key)
     for name, (_, cell) in converters.items():
         assert 0.5e-3 < float(pins(cell)["VL"]["capacitance"]) < 1.5e-3, name
+
+
+def test_output_without_logic_has_no_function():
+    """A bias output (VBIAS of esvio_clamp_bias) is a pin with its rails and no function."""
+    for path in LIBERTY:
+        found = {str(cell.args[0]).strip('"'): cell for cell in liberty.read(path).get_groups("cell")}
+        pin = pins(found["esvio_clamp_bias"])["VBIAS"]
+        assert str(pin["direction"]) == "output" and pin["function"] is None, path.stem
+        assert str(pin["related_power_pin"]) == "VDD", path.stem
+
+
+def test_function_written_only_where_there_is_one():
+    library = liberty.Library("probe", "typ", "tt", 3.3, 25, {"VDD": 3.3, "VSS": 0.0}, [0.1], [0.01],
+                              {"input_rise": 50, "input_fall": 50, "output_rise": 50, "output_fall": 50,
+                               "slew_low": 20, "slew_high": 80})
+    cell = liberty.CellData("probe_cell", 1.0, [("VDD", "VDD", "primary_power"), ("VSS", "VSS", "primary_ground")])
+    cell.outputs = {"BIAS": liberty.OutputPin(""), "Y": liberty.OutputPin("0")}
+    text = "\n".join(liberty._cell(cell, library))
+    bias, y = text.split("pin (BIAS)")[1].split("pin (Y)")
+    assert "function" not in bias
+    assert 'function : "0";' in y

@@ -178,7 +178,9 @@ def _cell(cell: CellData, library: Library) -> list:
                       f"      fall_capacitance : {_n(pin.fall_capacitance)};"]
         lines.append("    }")
     for name, pin in cell.outputs.items():
-        lines += [f"    pin ({name}) {{", "      direction : output;", *related(pin), f'      function : "{pin.function}";']
+        lines += [f"    pin ({name}) {{", "      direction : output;", *related(pin)]
+        if pin.function:
+            lines.append(f'      function : "{pin.function}";')
         if shifter:
             lines.append(f"      {_range('output', shifter.output_range)}")
         if pin.timing:

@@ -83,13 +83,22 @@ def characterise_many(pairs: list, jobs: int, out: Path, progress=print) -> list
         names += fresh
     original = {f"{Path(config).stem}_{name}": name for config, corner_names in pairs for name in corner_names}
 
-    cells, functions = {}, {}
+    cells, functions, analog = {}, {}, {}
     for name in names:
         schematic = netlist.read(ROOT / "cells" / f"{name}.spice")
         item = registry.entry(name)
         held = dict(item.bias)
-        function = (logic.evaluate(schematic, item.bias_levels())
-                    if schematic.devices or schematic.diodes else logic.Function([], [], {(): {}}))
+        try:
+            function = (logic.evaluate(schematic, item.bias_levels())
+                        if schematic.devices or schematic.diodes else logic.Function([], [], {(): {}}))
+        except logic.LogicError:
+            # A cell that names a bench for its logic may hold no switch-level
+            # function (a bias stack); its outputs go to Liberty without one.
+            if item.has_logic:
+                raise
+            function = logic.Function([], [], {(): {}})
+            outputs = [port for port, kind in logic.directions(schematic).items() if kind == "output"]
+            analog[name] = domains(schematic, outputs)
         supplies = [p for p in schematic.ports if p in SUPPLY_TYPES]
         ports = _ports(nets[name], name)
         if ports != schematic.ports:
@@ -190,6 +199,8 @@ def characterise_many(pairs: list, jobs: int, out: Path, progress=print) -> list
             data = assemble(cells[name], functions[name], corner, spec, timing, rests,
                             lambda key, n=name, c=source: waves[n, c, key], biased, swept)
             data.shifter = shifters.get(name)
+            for pin, power in analog.get(name, {}).items():
+                data.outputs[pin] = liberty.OutputPin("", power=power)
             library.cells.append(data)
         libraries.append(library)
     return libraries

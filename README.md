@@ -85,6 +85,8 @@ The table lists the cells built so far. Areas are from the drawn layouts.
 | esvio_level_up | A (VDDL) to Y (VDD), Y low while HOLD is high, VDDL island | 36 | 145.152 |
 | esvio_vddl_detector | HOLD high while VDDL cannot switch a level-up | 33 | 133.056 |
 | esvio_predriver | UP, DN and OEH (VDD) from DOUT and OE (VDD) | 26 | 104.832 |
+| esvio_vddio_detector | VL = VDD while VDD is present, 0 V while VDDIO precedes VDD | 25 | 100.8 |
+| esvio_drive_detector | VG4 (Vg4 select) = VDDIO while VL is high, no VDD branch | 23 | 92.736 |
 | esvio_clamp_bias | Vbias two hv PMOS thresholds above VSS | 13 | 52.416 |
 
 `studies/library_compare` compares the decaps, esvio_antenna and the gates of esvio_spare with the kit's and c4m's cells in area, delay, capacitance and leakage.
