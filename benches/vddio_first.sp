@@ -7,10 +7,10 @@
 * from the VDDIO detector. A third detector at the corner's VDD shows VL
 * with both supplies on, for contrast.
 
-* The held rail is read at the operating point. The open rail is read at
-* the end of 20 ms from all nodes at 0 V, because its operating point did
-* not converge at ff and -40 C. It settles where its junction leakages
-* balance, which the default gmin would swamp.
+* Both rails are read at the operating point, where the open rail settles
+* where its junction leakages balance, which the default gmin would swamp.
+* Stepped up from 0 V with only the cells' own capacitance on it, the open
+* rail couples up far more (tests/cases/vddio_first_open_rail_step.sp).
 
 .option gmin=1e-15
 vvdd    vdd    0 0
@@ -36,15 +36,12 @@ xvddio_on vl_on vdd_on vddio 0 esvio_vddio_detector
 op
 let vl_v = v(vl)
 let vdd_current_a = abs(i(vvdd))
+let vdd_open_v = abs(v(vdd_open))
+let vl_open_v = v(vl_open)
 let vg4_v = v(vg4)
 let q_drop_v = v(vddio) - v(q)
+let q_open_drop_v = v(vddio) - v(q_open)
 let vl_powered_drop_v = v(vdd_on) - v(vl_on)
-print vl_v vdd_current_a vg4_v q_drop_v vl_powered_drop_v
-tran 10u 20m uic
-let last = length(time) - 1
-let vdd_open_v = abs(v(vdd_open)[last])
-let vl_open_v = v(vl_open)[last]
-let q_open_drop_v = v(vddio)[last] - v(q_open)[last]
-print vdd_open_v vl_open_v q_open_drop_v
+print vl_v vdd_current_a vdd_open_v vl_open_v vg4_v q_drop_v q_open_drop_v vl_powered_drop_v
 .endc
 .end

@@ -39,7 +39,8 @@ def figure(log: str, name: str) -> float:
 def test_each_miss_is_listed():
     text = PENDING.read_text()
     for key in ("plan:case:hold_below_1v1", "plan:case:up_during_vdd_ramp", "plan:case:oeh_ramp_vddl_present",
-                "plan:case:vddl_step_at_oe_rise"):
+                "plan:case:vddl_step_at_oe_rise", "plan:case:open_vdd_rail_coupling", "plan:case:detector_ramp_current",
+                "plan:case:holder_before_vl", "plan:case:vl_at_low_vdd", "plan:case:clamp_bias_pin_leakage"):
         assert re.search(rf"^{re.escape(key)}\s", text, re.M), f"{key} is not in signoff/pending"
 
 
@@ -69,3 +70,20 @@ def test_vddl_sweep_with_steps_at_oe_rise(tmp_path):
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert post.returncode == 0, post.stderr
     assert figure(post.stdout, "stuck_steps") == 0, post.stdout
+
+
+@pytest.mark.xfail(reason="listed miss plan:case:open_vdd_rail_coupling: the open rail couples up from a VDDIO step",
+                   strict=False)
+def test_open_vdd_rail_after_a_vddio_step(tmp_path):
+    cells = ("esvio_vddio_detector", "esvio_drive_detector", "esvio_level_converter")
+    done = subprocess.run(["signoff", "extract", "signoff/control.toml", *cells], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-1000:]
+    models = kit.path("libs.tech", "ngspice", "models")
+    head = ["* vddio_first_open_rail_step.sp", f".lib {models / 'cornerMOShv.lib'} mos_tt", ".temp 25",
+            ".param vdd=3.3 vddio=3.3", *(f".include {ROOT / 'build' / 'extracted' / (cell + '.spice')}" for cell in cells)]
+    (tmp_path / ".spiceinit").write_text(spiceinit())
+    (tmp_path / "run.sp").write_text("\n".join(head) + "\n" + (CASES / "vddio_first_open_rail_step.sp").read_text())
+    environment = {"SPICE_USERINIT_DIR": str(tmp_path), "PATH": os.environ["PATH"]}
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, env=environment)
+    assert done.returncode == 0, done.stdout[-1000:]
+    assert figure(done.stdout, "vdd_open_v") <= 0.1
