@@ -121,7 +121,7 @@ def test_missing_extracted_netlist_fails(tmp_path):
 
 
 def test_extracted_netlists_in_cell_order(tmp_path):
-    for cell in ("esvio_vddl_detector", "esvio_level_up", "esvio_predriver"):
+    for cell in gating_mixed.cells():
         (tmp_path / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
     assert [path.stem for path in gating_mixed.extracted(folder=tmp_path)] == gating_mixed.cells()
 
