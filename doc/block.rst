@@ -7,19 +7,21 @@ esvio_port4 demonstrator
 ========================
 
 esvio_port4 is the 4-bit port that shows the row cells placed and routed by
-OpenROAD-flow-scripts. Its first version is structural: one inverter and
-one esvio_level_converter per bit on the data path, esvio_buf_1 on the output
-enable, esvio_tiehi and esvio_tielo on the controls that have no driver yet
-(one tie holds the converters' VL at VDD until the VDDIO detector exists),
-one esvio_antenna on the output-enable input, one each of esvio_decap_8
-and esvio_decap_16, and one instance of the tap and of each filler. Bits 1
-to 3 use esvio_inv_1. Bit 0 uses the inverter of esvio_spare, whose NAND2
+OpenROAD-flow-scripts. It is structural. Dout and OE enter at VDDL level;
+one esvio_level_up per bit and one for OE bring them to VDD, with HOLD from
+one esvio_vddl_detector, and one esvio_predriver per bit gives UP, DN and
+OEH. One esvio_level_converter per bit takes UP to Q at VDDIO, with VL from
+esvio_vddio_detector, which also feeds esvio_drive_detector's VG4. Vbias of
+esvio_clamp_bias, HOLD (through esvio_buf_1 and esvio_inv_1) and OEH of bit 0
+(through the inverter of esvio_spare) go to test outputs. The spare's NAND2
 and NOR2 inputs are tied low through esvio_tielo, as those of unused spare
-gates are, so that the spare cell is placed, routed and timed in the block.
-The four converters are
-island cells, and the floorplan fixes them where their wells meet a row end
-or another converter's VDD band. The flow places the rest and adds taps and
-fillers around them.
+gates are. esvio_tiehi and esvio_tielo drive two more test outputs, one
+esvio_antenna sits on the OE input, and the block holds one each of
+esvio_decap_8 and esvio_decap_16 and one instance of the tap and of each
+filler. The four converters are island cells, and the floorplan fixes them
+where their wells meet a row end or another converter's VDD band. The flow
+places the rest, the level-ups and detectors with their islands included,
+and adds taps and fillers around them.
 ``make block`` writes the platform into ``build/platform`` from the kit's
 technology LEF, the library's views and the floorplan constants of
 ``esvio/block.py``, runs the flow in ``build/block``, and then runs
@@ -28,11 +30,10 @@ technology LEF, the library's views and the floorplan constants of
 1 Floorplan
 ===========
 
-The die is 50.40 µm by 58.80 µm. The core starts at (5.76 µm, 8.40 µm), on a
-whole number of sites and rows, and holds five rows of 81 sites, alternately
-N and FS from the bottom, so rows 0 and 1 share a VDD edge and rows 2 and 3
-share another. Row 4 shares its VSS edge with row 3, and its VDD edge is the
-top of the core. The row count, the row length, the margins and the list of
+The die is 50.40 µm by 117.60 µm. The core starts at (5.76 µm, 8.40 µm), on
+a whole number of sites and rows, and holds twelve rows of 81 sites,
+alternately N and FS from the bottom, so rows 0 and 1 share a VDD edge, rows
+2 and 3 another, and so on up to rows 10 and 11. The row count, the row length, the margins and the list of
 fixed cells are constants of ``esvio/block.py``, which writes the die and
 core into ``build/platform/floorplan.mk``. The platform's own tracks run at
 0.42 µm on the horizontal layers (Metal1, Metal3, Metal5) and 0.48 µm on the
@@ -57,6 +58,15 @@ and 99 sites with these fixed cells (a run of more than 40 sites without a
 tap in row 0 or row 1), while five rows of 81 keep every fixed cell and
 every tap of the first four rows in place. Only the density of 0.55 was run
 on five rows.
+
+The predriver path and the detectors of the second issue after it took the
+block to eleven rows and then twelve. On ten rows, detailed placement could
+not place one esvio_level_up (DPL-0036), whose 36 sites leave two of the 38
+between taps; on eleven rows the flow routed the block at 69.7% (621 of 891
+sites without fillers); the two detectors and the clamping bias add 54
+sites, and twelve rows keep the utilisation near that. The taps of the
+table in section 1.2 are those of the five-row floorplan; ``esvio check
+floorplan`` judges the taps of each row of the current one.
 
 1.1 Fixed island cells
 ----------------------
