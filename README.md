@@ -59,8 +59,9 @@ than once, as `make char` does for both configurations; the runs of a cell
 at corners that differ in no voltage of its ports are then made once for
 all of them.
 
-The predriver path (esvio_vddl_detector, esvio_level_up, esvio_predriver) is
-signed off in `signoff/control.toml` at the nine corners of its limits.
+The predriver path (esvio_vddl_detector, esvio_level_up, esvio_predriver),
+the two VDDIO-domain detectors and the clamping bias are signed off in
+`signoff/control.toml` at the nine corners of its limits.
 signoff applies one process to both device families at a corner, so the
 gating row with hv devices at sf and lv devices at ss is run by `make mixed`,
 which selects the two model sections apart and fails when the settle error
