@@ -62,9 +62,9 @@ on five rows.
 The predriver path and the detectors of the second issue after it took the
 block to eleven rows and then twelve. On ten rows, detailed placement could
 not place one esvio_level_up (DPL-0036), whose 36 sites leave two of the 38
-between taps; on eleven rows the flow routed the block at 69.7% (621 of 891
-sites without fillers); the two detectors and the clamping bias add 54
-sites, and twelve rows keep the utilisation near that. The taps of the
+between taps; on eleven rows ``make block`` on commit 827b34b routed the
+block at 69.7% (621 of 891 sites without fillers). The two detectors and the
+clamping bias add 54 sites, and twelve rows keep the utilisation near that. The taps of the
 table in section 1.2 are those of the five-row floorplan; ``esvio check
 floorplan`` judges the taps of each row of the current one.
 
@@ -255,7 +255,8 @@ run on a violation in this block.
 5 Results
 =========
 
-The figures below come from the ``.ci/run`` of commit e175c7a on a clean
+The figures below are those of the five-row block before the predriver
+path; the routed check of every later commit passes in CI. They come from the ``.ci/run`` of commit e175c7a on a clean
 clone with an empty HOME, under ``taskset -c 0,1`` (2 of this machine's 8
 cores, NUM_CORES = 2): ``make block`` from an empty ``build/block``, then
 ``signoff run signoff/esvio.toml``, whose routed check judged the block.
