@@ -38,14 +38,15 @@ class BiasError(Exception):
 
 # Topology from the schematic
 
-def stack(text: str) -> tuple:
-    """(NMOS (L, W), [PMOS (L, W) from VSS upward]) of the cell, which must be
-    one diode-connected hv NMOS from VDD to VBIAS over a chain of
-    diode-connected hv PMOS from VBIAS to VSS, every PMOS bulk on VDD."""
+def stack(text: str) -> list:
+    """[(L, W) of each PMOS from VSS upward] of the chain under VBIAS: the
+    diode-connected hv PMOS whose source is VBIAS, the one whose source is
+    that one's drain, and so on down to VSS, every bulk on VDD. The devices
+    that feed the chain are not read."""
     body = re.search(r"(?ims)^\.subckt\s+esvio_clamp_bias\s+vbias\s+vdd\s+vss\s*$(.*?)^\.ends\b", text)
     if not body:
         raise BiasError("no subcircuit esvio_clamp_bias VBIAS VDD VSS")
-    nmos, pmos = [], {}
+    diodes = {}
     for line in body[1].splitlines():
         if not line.strip() or line.lstrip().startswith("*"):
             continue
@@ -53,24 +54,22 @@ def stack(text: str) -> tuple:
         if not match:
             raise BiasError(f"unexpected line in esvio_clamp_bias: {line.strip()}")
         drain, gate, source, bulk = (node.upper() for node in match.group(2, 3, 4, 5))
-        size = (float(match[7]), float(match[8]))
-        if match[6].lower() == "sg13_hv_nmos":
-            if (drain, gate, source, bulk) != ("VDD", "VDD", "VBIAS", "VSS"):
-                raise BiasError(f"NMOS X{match[1]} is not the diode from VDD to VBIAS")
-            nmos.append(size)
-        else:
-            if gate != drain or bulk != "VDD" or source in pmos:
-                raise BiasError(f"PMOS X{match[1]} is not a diode with its bulk on VDD")
-            pmos[source] = (drain, size)
-    if len(nmos) != 1:
-        raise BiasError(f"{len(nmos)} NMOS in esvio_clamp_bias, not one")
+        if match[6].lower() != "sg13_hv_pmos" or gate != drain:
+            continue
+        diodes.setdefault(source, []).append((match[1], drain, bulk, (float(match[7]), float(match[8]))))
     chain, node = [], "VBIAS"
-    while node in pmos:
-        node, size = pmos.pop(node)
+    while node != "VSS":
+        found = diodes.get(node, [])
+        if len(found) != 1:
+            raise BiasError(f"{len(found)} diode-connected PMOS below {node}, not one: the chain does not reach VSS")
+        name, drain, bulk, size = found[0]
+        if bulk != "VDD":
+            raise BiasError(f"PMOS X{name} of the chain has its bulk on {bulk}, not VDD")
+        if len(chain) > len(diodes):
+            raise BiasError("the chain runs in a loop")
         chain.append(size)
-    if node != "VSS" or pmos or not chain:
-        raise BiasError("the PMOS do not form one chain from VBIAS to VSS")
-    return nmos[0], chain[::-1]
+        node = drain
+    return chain[::-1]
 
 
 # Single-device deck
@@ -85,7 +84,7 @@ def kit(pdk_root: str | None) -> Path:
     return folder
 
 
-def deck(models: Path, process: str, temperature: float, vdd: float, nmos: tuple, chain: list) -> str:
+def deck(models: Path, process: str, temperature: float, vdd: float, chain: list) -> str:
     """Each device alone, diode-connected and fed the same forced current.
     Stage k's drain sits at stage k-1's source through a unity VCVS, so no
     device loads another."""
@@ -98,8 +97,7 @@ def deck(models: Path, process: str, temperature: float, vdd: float, nmos: tuple
         lines += [f"e{stage} d{stage} 0 s{stage - 1} 0 1",
                   f"xp{stage} d{stage} d{stage} s{stage} vdd sg13_hv_pmos l={length:.2f}u w={width:.2f}u",
                   f"b{stage} 0 s{stage} {current}"]
-    lines += [f"xn vdd vdd sn 0 sg13_hv_nmos l={nmos[0]:.2f}u w={nmos[1]:.2f}u", f"bn sn 0 {current}"]
-    probes = " ".join(["v(exponent)", *(f"v(s{stage})" for stage in range(1, len(chain) + 1)), "v(sn)"])
+    probes = " ".join(["v(exponent)", *(f"v(s{stage})" for stage in range(1, len(chain) + 1))])
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"dc vexponent {DECADES[0]} {DECADES[1]} {STEP}", f"wrdata {DATA} {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -111,11 +109,11 @@ def spiceinit(models: Path) -> str:
 
 
 def curves(path: Path, stages: int) -> dict:
-    """log10 current, stage sources and NMOS source from the wrdata table."""
+    """log10 current and stage sources from the wrdata table."""
     if not path.is_file():
         raise BiasError(f"{path} does not exist")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    wanted = ["v(exponent)", *(f"v(s{stage})" for stage in range(1, stages + 1)), "v(sn)"]
+    wanted = ["v(exponent)", *(f"v(s{stage})" for stage in range(1, stages + 1))]
     if not lines or [name.lower() for name in lines[0][1:]] != wanted:
         raise BiasError(f"{path}: the first line does not name {' '.join(wanted)}")
     try:
@@ -126,7 +124,7 @@ def curves(path: Path, stages: int) -> dict:
         raise BiasError(f"{path} holds no full table of finite values")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise BiasError(f"{path}: the current does not rise")
-    return {"exponent": data[:, 0], "sources": data[:, 1:-1].T, "nmos_source": data[:, -1]}
+    return {"exponent": data[:, 0], "sources": data[:, 1:].T}
 
 
 # Thresholds
@@ -154,12 +152,12 @@ def compute(process: str, temperature: float, vdd: float, folder: Path, schemati
     """Vbias from single-device runs at one corner; any ngspice error fails."""
     if not schematic.is_file():
         raise BiasError(f"{schematic} does not exist")
-    nmos, chain = stack(schematic.read_text())
+    chain = stack(schematic.read_text())
     models = kit(os.environ.get("PDK_ROOT"))
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DATA).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(models))
-    (folder / "thresholds.sp").write_text(deck(models, process, temperature, vdd, nmos, chain))
+    (folder / "thresholds.sp").write_text(deck(models, process, temperature, vdd, chain))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     done = subprocess.run(["ngspice", "-b", "thresholds.sp"], cwd=folder, env=environment,
                           capture_output=True, text=True)

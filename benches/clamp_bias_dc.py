@@ -10,6 +10,7 @@ from clamp_bias import BiasError, compute, report
 from waveform import BenchError, readings, run_folder
 
 SIMULATED = "vbias_v"
+LOADED = ("vbias_in_v", "vbias_out_v")
 
 
 def corner() -> tuple:
@@ -29,13 +30,19 @@ def error(simulated: float, computed: float) -> float:
     return abs(simulated - computed)
 
 
+def pin_shift(unloaded: float, loaded: list) -> float:
+    """The larger move of Vbias under either pin current."""
+    return max(abs(value - unloaded) for value in loaded)
+
+
 def main(argv: list) -> int:
     try:
         folder = run_folder(argv)
         log = folder / "run.log"
         if not log.is_file():
             raise BenchError(f"{log} does not exist")
-        simulated = readings(log.read_text(errors="replace"), [SIMULATED])[SIMULATED]
+        values = readings(log.read_text(errors="replace"), [SIMULATED, *LOADED])
+        simulated = values[SIMULATED]
         process, temperature, vdd = corner()
         found = compute(process, temperature, vdd, Path(folder) / "thresholds")
     except (BenchError, BiasError) as failure:
@@ -43,6 +50,7 @@ def main(argv: list) -> int:
         return 1
     print("\n".join(report(found)))
     print(f"vbias_error_v = {error(simulated, found['vbias']):.6e}")
+    print(f"pin_shift_v = {pin_shift(simulated, [values[name] for name in LOADED]):.6e}")
     return 0
 
 

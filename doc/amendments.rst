@@ -385,12 +385,44 @@ test pin of the demonstrator. Its DC bench limits its supply current to
 1 uA at every corner and both temperature ends, so that it takes at most a
 third of the 10 uW static power budget.
 
-As built, esvio_clamp_bias is one diode-connected hv NMOS from VDD on top of
-two diode-connected hv PMOS to VSS, with Vbias at the top of the PMOS chain
-(2.05 V at ss and 3.0 V to 2.26 V at tt and 3.3 V), not the paper's five
-stages: with the hv thresholds of about 1.0 to 1.3 V and the body effect of
-PMOS bulks on VDD, a third stage would leave the NMOS almost no gate drive at
-VDD 3.0 V. Its supply current is 21 pA at ss and -40 C and 0.32 uA at ff and
-125 C. ``benches/clamp_bias.py`` computes Vbias from single-device sweeps of
-the same hv devices at the corner; it finds a netlist or sizing error, not an
-error of the models.
+As built, esvio_clamp_bias is a two-stage chain of diode-connected hv PMOS
+(0.30/1.00 µm, bulks on VDD) from VSS, with Vbias at its top, fed from a
+current reference that tracks the hv PMOS specific current. A weak-inversion
+pair (MR1, and MR2A and MR2B together five times as wide) sets node X about Ut ln 5
+below VDD. A PMOS self-cascode (MS2, MS1, 0.30/1.50 µm) must carry both of
+its branch currents at that X, which holds it in moderate inversion and
+fixes the loop current as a multiple of its specific current. An NMOS mirror
+closes the loop, MO copies the reference current into the chain, and MN4
+pulls G down while the loop is off. The chain therefore runs near 100 nA per
+square at every corner, which is the density at which
+``benches/clamp_bias.py`` takes each threshold, and each stage drops close
+to it.
+
+This is not the paper's five stages of serial NMOS and PMOS. With hv
+thresholds of 1.0 to 1.4 V and the body effect of PMOS bulks on VDD, two
+stages already give 2.2 to 2.4 V, and a chain fed by its own diode or a
+supply-referred pull-up ran at 21 pA to 0.32 µA over the corners, so its
+drops missed the thresholds by up to 0.31 V (design review, section 8, Q4).
+
+The table gives the figures of ``signoff run signoff/control.toml`` on the
+extracted cell in the working tree of the commit that brought this cell
+(run CTRL-C in the closing note of issue 12).
+
+======== ========= ========== ========== ============ =========
+Corner   Vbias (V) Computed   Error (V)  1 nA on pin  Supply
+======== ========= ========== ========== ============ =========
+typ      2.396     2.398      0.003      2.5 mV       97 nA
+ss_cold  2.403     2.421      0.018      2.5 mV       75 nA
+ss_hot   2.238     2.237      0.001      3.0 mV       102 nA
+ff_cold  2.351     2.360      0.009      2.3 mV       87 nA
+ff_hot   2.196     2.182      0.014      2.6 mV       117 nA
+sf_cold  2.399     2.411      0.012      2.4 mV       83 nA
+sf_hot   2.241     2.232      0.009      2.9 mV       111 nA
+fs_cold  2.359     2.374      0.016      2.5 mV       78 nA
+fs_hot   2.195     2.191      0.003      3.0 mV       105 nA
+======== ========= ========== ========== ============ =========
+
+Vbias rises with VDD by 0.46 to 0.50 V per volt (``studies/clamp_bias``,
+schematic at each corner at 3.0 and 3.3 V), because the chain's thresholds carry the body effect of
+bulks on VDD; the computed value does the same, since it is taken at the
+corner's VDD. Mismatch was not simulated.

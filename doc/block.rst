@@ -30,10 +30,11 @@ technology LEF, the library's views and the floorplan constants of
 1 Floorplan
 ===========
 
-The die is 50.40 µm by 117.60 µm. The core starts at (5.76 µm, 8.40 µm), on
-a whole number of sites and rows, and holds twelve rows of 81 sites,
+The die is 50.40 µm by 126.00 µm. The core starts at (5.76 µm, 8.40 µm), on
+a whole number of sites and rows, and holds thirteen rows of 81 sites,
 alternately N and FS from the bottom, so rows 0 and 1 share a VDD edge, rows
-2 and 3 another, and so on up to rows 10 and 11. The row count, the row length, the margins and the list of
+2 and 3 another, and so on up to rows 10 and 11; row 12 has its VDD edge at
+the top of the core. The row count, the row length, the margins and the list of
 fixed cells are constants of ``esvio/block.py``, which writes the die and
 core into ``build/platform/floorplan.mk``. The platform's own tracks run at
 0.42 µm on the horizontal layers (Metal1, Metal3, Metal5) and 0.48 µm on the
@@ -64,7 +65,12 @@ block to eleven rows and then twelve. On ten rows, detailed placement could
 not place one esvio_level_up (DPL-0036), whose 36 sites leave two of the 38
 between taps; on eleven rows ``make block`` on commit 827b34b routed the
 block at 69.7% (621 of 891 sites without fillers). The two detectors and the
-clamping bias add 54 sites, and twelve rows keep the utilisation near that. The taps of the
+first clamping bias (13 sites) added 54 sites on twelve rows. The clamping
+bias with its current reference is 36 sites wide, and on twelve rows
+detailed placement could not place one esvio_predriver (DPL-0036). With the
+longer sense devices of both detectors (33 and 37 sites) ``make block``
+routed the block on thirteen rows at 67.0% (705 of 1053 sites without
+fillers), in the working tree of the commit that brought them. The taps of the
 table in section 1.2 are those of the five-row floorplan; ``esvio check
 floorplan`` judges the taps of each row of the current one.
 

@@ -11,7 +11,8 @@ second reading of the plan filed five more cases, and the changes of
 ``doc/amendments.rst`` went through a review of their own. A review of the
 library as built found island cells that broke a dense block, and the
 template change that answers it went to a design review of its own, as did
-the predriver path and the detectors and clamping bias as built. This document
+the predriver path and the detectors and clamping bias as built, and the
+changes that answer the last of those reviews. This document
 lists every finding with its failing case, its severity, the fix, and the
 test or run that covers it. A finding
 whose part does not exist yet says so and stands in ``signoff/pending``.
@@ -637,9 +638,17 @@ gives each finding and what answers it.
        detectors conduct from VDDIO: 32.5 and 41.2 µA at ff, −40 °C, and
        124.5 µA peak over a 1 ms VDD ramp.
      - moderate
-     - None yet. Driving the drive detector from the detector's inner node,
-       and a long first PMOS, would cut it.
-     - Listed miss ``plan:case:detector_ramp_current``.
+     - The sense inverter of the VDDIO detector, the first inverter of the
+       drive detector and its VG4 pull-down are 4 µm long (0.30 µm wide),
+       and that pull-down's source is on VL; the VG4 pull-up that feeds
+       the slice keeps its size (section 10). The reviewer of section 10
+       saw 16.7 µA over a 10 µs VDD ramp and 6.4 µA over 1 ms (ff,
+       −40 °C, VDDIO 3.3 V, 143 and 123 µA before).
+     - Row ``detector_ramp_current`` of ``signoff/control.toml`` (at most
+       10 µA, VDD swept from 0 V to the corner's VDD and back, VDDIO at
+       every mode's ±8% level, nine corners; run CTRL-E of issue 12);
+       ``tests/test_detector_cells.py`` compares its figure with the
+       largest current of both sweeps.
    * - Q2
      - While VDD ramps with UP at 0 V, the converter's holder (0.30 µm)
        loses to MN1 at VDD 0.71 to 1.02 V, before VL releases it at 1.06
@@ -657,24 +666,30 @@ gives each finding and what answers it.
        own current, so it agreed with the cell within 3 µV whatever the
        design.
      - moderate
-     - ``benches/clamp_bias.py`` now takes each PMOS threshold at 100 nA
-       per square; the row then misses by up to 0.31 V at six of nine
-       corners.
-     - ``vbias_error`` of ``signoff/control.toml``, pending as
-       ``control:spec:vbias_error``; ``tests/test_clamp_bias.py`` compares
-       the computation with a hand calculation.
+     - ``benches/clamp_bias.py`` takes each PMOS threshold at 100 nA per
+       square. The cell was redrawn so that its chain runs near that
+       density (Q5); the row then passes with at most 0.018 V.
+     - ``vbias_error`` of ``signoff/control.toml`` (run CTRL-C of issue
+       12); ``tests/test_clamp_bias.py`` compares the computation with a
+       hand calculation.
    * - Q5
      - The cell is a two-stage diode ladder, not the paper's per-stage
        clamp; Vbias moves 0.7 V per volt of VDD.
      - moderate
-     - None yet; the per-stage clamp is the fix for Q4 too.
-     - ``control:spec:vbias_error``.
+     - The chain is fed from a PMOS specific-current reference (section 9
+       and doc/amendments.rst, section 7). It is still not the paper's
+       five stages. Vbias now moves 0.46 to 0.50 V per volt of VDD, the
+       body effect of the chain, which the computed value follows.
+     - ``vbias_error`` at nine corners; ``studies/clamp_bias`` for the
+       VDD dependence.
    * - Q6
      - 1 nA on the Vbias pin moves Vbias by +135 and −77 mV at ss,
        −40 °C, where the stack carries 21 pA.
      - moderate
-     - None yet; the cold-corner current should be raised to 1 nA or more.
-     - Listed miss ``plan:case:clamp_bias_pin_leakage``.
+     - The chain carries about 30 nA, so 1 nA moves Vbias by 2.3 to
+       3.0 mV.
+     - Row ``clamp_bias_pin_shift`` (at most 0.05 V, 1 nA into and out of
+       the pin) in all three configurations.
    * - Q7
      - 10 ns supply edges give glitches of up to 1.13 V on VG4 and a 0.36 V
        droop of Q.
@@ -688,3 +703,139 @@ gives each finding and what answers it.
      - None yet in ``benches/vddio_first.sp``, which reads the open rail
        at an operating point.
      - Not covered.
+
+9 Review of the reference-fed clamping bias
+===========================================
+
+The clamping bias of section 8 missed ``vbias_error`` by up to 0.31 V, so
+its chain is now fed from a PMOS specific-current reference
+(doc/amendments.rst, section 7). The schematic went to a reader who saw
+only the requirements and the change, and who ran ngspice cases of it at
+the nine corners and between them. Its decks ran outside the project and
+are not kept; the size changes named below are those of the schematic it
+saw, here given by the names of ``cells/esvio_clamp_bias.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1
+     - One device 10% off its size moves Vbias past the 0.05 V limit:
+       MN1 10% wider or MN2 10% narrower gives −79 to −89 mV at the four
+       −40 °C corners (chain current 22 nA falls to 6 nA at ss), MR1 10%
+       longer +61 mV at ff, 125 °C. For scale, the kit's mismatch data put
+       the MN1/MN2 pair near 13 mV of threshold sigma, worth more than a
+       10% width change in weak inversion. Mismatch was not simulated.
+     - serious
+     - None yet. A larger pair ratio and a wider MS2 were run on the
+       schematic (``studies/clamp_bias/sensitivity.py``); a 10% mirror
+       change still moved the error by 40 to 70 mV, and the current rose
+       several times. At tens of nA the mirrors run in weak inversion
+       within a row cell. The locked row is judged without mismatch and
+       passes.
+     - Listed miss ``plan:case:clamp_bias_mirror_skew``
+       (``tests/cases/clamp_bias_mirror_skew.sp``, MN2 at 0.27 µm, ss,
+       −40 °C: 2.340 V against 2.421 V, an expected failure in
+       ``tests/test_listed_misses.py``).
+   * - B2
+     - With G held at VDD until VBIAS had charged through MN4, and then
+       released, Vbias did not settle within 20 ms at ss, fs, sf and tt at
+       −40 °C: MN4 is then nearly off and femtoamperes pull G down. No
+       power-up path reached this state in 720 ramp, hold and dip runs
+       (worst settling 553 µs); the loop has one DC state in 347
+       broken-loop sweeps.
+     - moderate
+     - None yet. A start-up that pulls G or D while G is near VDD, off
+       once the loop runs, with 1 nA or more at ss, −40 °C, would answer
+       it; the PMOS row has two sites left.
+     - Listed miss ``plan:case:clamp_bias_quasi_off_start``;
+       ``studies/clamp_bias`` ramps VDD from 0 V at the nine corners.
+   * - B3
+     - The plan keeps "the paper's stacked clamp topology"; the cell keeps
+       a stacked PMOS chain but feeds it from a current reference.
+     - moderate
+     - Named as a plan error in the closing note of issue 12 and in
+       doc/amendments.rst, section 7.
+     - None needed.
+   * - B4
+     - The first ``benches/clamp_bias.py`` refused the new schematic,
+       because it expected one NMOS over the chain.
+     - moderate
+     - The computation now traces only the diode chain from VBIAS to VSS.
+     - ``tests/test_clamp_bias.py`` (the chain of the schematic, devices
+       that feed it left out, a broken or looped chain refused).
+
+10 Review of the longer detector devices
+========================================
+
+The answer to Q1 of section 8 lengthens the sense inverter of
+esvio_vddio_detector and the first inverter and VG4 pull-down of
+esvio_drive_detector to 0.30/4.00 µm, and moves the source of that
+pull-down (MN2) from VSS to VL. The schematics went to a reader who saw
+only the requirements and the change, and who ran ngspice cases of them
+with one converter on VL and 20 fF on VG4 at the nine corners. Its decks ran
+outside the project and are not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - With VDD at 0 V, VG4 follows a VDDIO ramp: 3.04 V for 10 ns (ss,
+       125 °C, 3.3 V), 1.22 V for 100 ns, 0.48 V for 1 µs and 0.29 V for
+       10 µs (ff, 125 °C). The 4 µm first inverter lifts VLB slowly, so
+       MP2 conducts; the previous cells stayed at or below 0.03 V.
+     - serious
+     - None yet. A wider or shorter first PMOS, a wider detector PMOS, or
+       both, were run on the schematics: at most they halved the glitch
+       while the ramp row rose to 10 to 12 µA. The reviewer's capacitor
+       from VDDIO to VLB needs about 4 µm more than the 38 sites allow.
+       With VDD absent, NM201, whose gate is at VDD in the paper's stack,
+       is off, so the glitch alone opens no path from PAD; this is to be
+       shown with the slice.
+     - Listed miss ``plan:case:vg4_fast_vddio_ramp``
+       (``tests/cases/vddio_ramp_vg4.sp``, 1 µs ramp, ff, 125 °C: 0.483 V,
+       an expected failure in ``tests/test_listed_misses.py``).
+   * - D2
+     - The 4 µm gates couple more: a 10 ns VDD collapse at VDDIO 3.3 V
+       puts 3.44 V across the detector's MP1 for about 10 ns, and a 10 µs
+       VDD ramp 3.39 V across the drive detector's MN1 for about 30 ns
+       (sf, 125 °C).
+     - minor
+     - None; the hv rating of 3.3 V is a DC rating, and the overstress
+       check of the plan is not written yet.
+     - Not covered; ``plan:study:overstress``.
+   * - D3
+     - MN2's source on VL gives the DC transfer about 2 mV of hysteresis;
+       a falling sweep finds 7.45 µA against 6.29 µA for 500 rising steps.
+     - minor
+     - ``benches/detectors_ramp.sp`` sweeps VDD up and down in steps of
+       0.03% of VDD.
+     - Row ``detector_ramp_current`` (at most 7.41 µA, ff, −40 °C, VDDIO
+       3.3 V); ``tests/test_detector_cells.py`` compares the figure with
+       the largest current of both sweeps.
+   * - D4
+     - While VDD ramps, current from VDDIO reaches the VDD rail through
+       MP2, MN2 and VL: 88 nA over a 1 ms ramp and 0.21 µA over 10 µs
+       (6 nA and 0.12 µA with the previous cells). No DC or static state
+       shows it.
+     - minor
+     - None; the VDDIO-first rows hold the static states at 0 A.
+     - ``vdd_current_vddio_first`` and ``vdd_open_vddio_first``.
+   * - D5
+     - With UP at 0 V during a VDD ramp, the converter's holder loses Q
+       (1.73 V at VDD 1.29 V, VDDIO 3.3 V, ff, −40 °C) while VL is low,
+       drawing 78 µA from VDDIO. This was so before the change (Q2).
+     - moderate
+     - As Q2.
+     - Listed miss ``plan:case:holder_before_vl``.

@@ -19,7 +19,7 @@ STRAP_PITCH = 15.36         # 32 sites, each strap pair
 SUPPLY_NETS = ("VDD", "VSS", "VDDIO", "VDDL")
 
 # Floorplan of esvio_port4
-ROWS            = 12        # N at the bottom, then alternately FS
+ROWS            = 13        # N at the bottom, then alternately FS
 ROW_SITES       = 81
 MARGIN_SITES    = 12        # die edge to core, left and right
 MARGIN_ROWS     = 1         # die edge to core, bottom and top

@@ -192,8 +192,8 @@ class Canvas:
         p_box = (p_inset, t["ring.ptap_low"], self.width - p_inset, t["ring.ptap_high"] + ring)
         n_top = t["ring.ntap_high"] + ring
         n_box = (n_left + n_inset, t["ring.ntap_low"], n_right - n_inset, n_top)
-        self.far_bars = [("ptap", p_box, p_box[3] - ring / 2, p_box[1] + ring / 2),
-                         ("ntap", n_box, n_box[1] + ring / 2, n_box[3] - ring / 2)]
+        self.far_bars = getattr(self, "far_bars", []) + [("ptap", p_box, p_box[3] - ring / 2, p_box[1] + ring / 2),
+                                                         ("ntap", n_box, n_box[1] + ring / 2, n_box[3] - ring / 2)]
         p_solid = solid or p_box[2] - p_box[0] < 2 * ring + hole
         n_solid = solid or n_box[2] - n_box[0] < 2 * ring + hole
         self._ring(p_box, p_solid)
@@ -349,6 +349,7 @@ class Canvas:
         box = (left + inset, t["islands.ntap_low"], right - inset, t["islands.ntap_high"] + ring)
         self._ring(box, solid=False)
         bar = box[3] - ring / 2
+        self.far_bars = getattr(self, "far_bars", []) + [("island", box, box[1] + ring / 2, bar)]
         pitch = t["ring.contact_pitch"]
         edge = self.r("Cnt.c") + self.r("Cnt.a") / 2
         xs = [snap(k * pitch) for k in range(1, round(self.width / pitch)) if box[0] + edge <= k * pitch <= box[2] - edge]

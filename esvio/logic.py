@@ -26,16 +26,21 @@ class Function:
 
 
 def directions(circuit: Subcircuit) -> dict:
-    """Port -> 'input', 'output', 'power' or 'ground'."""
+    """Port -> 'input', 'output', 'power' or 'ground'.
+
+    A port on a channel is an output, unless it also reaches a gate and every
+    channel on it leads only to other signal ports: that is an input passed
+    on through a switch (the drive detector's VL onto VG4)."""
     found = {}
     for port in circuit.ports:
         if port in SUPPLIES:
             found[port] = "power" if SUPPLIES[port] else "ground"
             continue
-        channel = any(port in (d.drain, d.source) for d in circuit.devices)
+        ends = [d.source if d.drain == port else d.drain for d in circuit.devices if port in (d.drain, d.source)]
         gate = any(port == d.gate for d in circuit.devices)
         diode = any(port in (d.anode, d.cathode) for d in circuit.diodes)
-        if channel:
+        passed_on = gate and all(end != port and end in circuit.ports and end not in SUPPLIES for end in ends)
+        if ends and not passed_on:
             found[port] = "output"
         elif gate or diode:
             found[port] = "input"

@@ -20,6 +20,11 @@ LIMITS = ROOT / "signoff" / "control.limits.toml"
 STEP = 1e-3          # how far past a limit a case lies, as a share of it
 
 
+def pin_limit() -> float:
+    rows = tomllib.loads((ROOT / "signoff" / "clamp_bias.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["figure"] == "clamp_bias_dc.pin_shift_v")
+
+
 def limit() -> float:
     rows = tomllib.loads(LIMITS.read_text())["spec"]
     return next(row["max"] for row in rows if row["figure"] == "clamp_bias_dc.vbias_error_v")
@@ -50,16 +55,24 @@ def test_unequal_curves_fail():
 
 
 def test_schematic_stack():
-    nmos, chain = clamp_bias.stack(clamp_bias.SCHEMATIC.read_text())
-    assert nmos == (1.00, 0.30)
-    assert chain == [(0.50, 0.30), (0.50, 0.30)]
+    assert clamp_bias.stack(clamp_bias.SCHEMATIC.read_text()) == [(1.00, 0.30), (1.00, 0.30)]
+
+
+def test_devices_that_feed_the_chain_are_not_read():
+    text = clamp_bias.SCHEMATIC.read_text()
+    assert "XMO VBIAS G VDD VDD sg13_hv_pmos l=1.00u w=1.20u" in text
+    changed = text.replace("XMO VBIAS G VDD VDD sg13_hv_pmos l=1.00u w=1.20u",
+                           "XMO VBIAS G VDD VDD sg13_hv_pmos l=1.00u w=2.40u")
+    assert clamp_bias.stack(changed) == [(1.00, 0.30), (1.00, 0.30)]
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("XMP1 VSS VSS X VDD", "XMP1 VSS VSS X X", "bulk on VDD"),
-    ("XMP2 X X VBIAS VDD", "XMP2 Y Y VBIAS VDD", "one chain"),
-    ("XMN1 VDD VDD VBIAS VSS", "XMN1 VDD VBIAS VBIAS VSS", "diode from VDD"),
-    ("l=0.50u w=0.30u", "l=0.5Ou w=0.30u", "unexpected line"),
+    ("XMC1 VSS VSS C VDD", "XMC1 VSS VSS C C", "bulk on C"),
+    ("XMC2 C C VBIAS VDD", "XMC2 Y Y VBIAS VDD", "below Y"),
+    ("XMC2 C C VBIAS VDD", "XMC2 C VSS VBIAS VDD", "below VBIAS"),
+    ("XMR1 G G VDD VDD", "XMR1 C C VBIAS VDD", "2 diode-connected PMOS below VBIAS"),
+    ("XMC1 VSS VSS C VDD", "XMC1 VBIAS VBIAS C VDD", "loop"),
+    ("l=1.00u w=0.30u", "l=1.OOu w=0.30u", "unexpected line"),
     (".subckt esvio_clamp_bias", ".subckt esvio_clamp", "no subcircuit"),
 ])
 def test_garbled_schematic_fails(old, new, message):
@@ -71,7 +84,7 @@ def test_garbled_schematic_fails(old, new, message):
 
 def test_garbled_table_fails(tmp_path):
     path = tmp_path / clamp_bias.DATA
-    path.write_text(" v-sweep v(exponent) v(s1) v(s2) v(sn)\n-9 -9 1.0 2.1 2.5\n-8 -8 1.1 2.3 x\n")
+    path.write_text(" v-sweep v(exponent) v(s1) v(s2)\n-9 -9 1.0 2.1\n-8 -8 1.1 x\n")
     with pytest.raises(clamp_bias.BiasError, match="not a number"):
         clamp_bias.curves(path, 2)
     with pytest.raises(clamp_bias.BiasError, match="does not exist"):
@@ -80,7 +93,7 @@ def test_garbled_table_fails(tmp_path):
 
 def test_unknown_process_fails(tmp_path):
     with pytest.raises(clamp_bias.BiasError, match="nokit"):
-        clamp_bias.deck(tmp_path, "nokit", 25, 3.3, (1.0, 0.3), [(0.5, 0.3)])
+        clamp_bias.deck(tmp_path, "nokit", 25, 3.3, [(0.5, 0.3)])
 
 
 # Error figure against its limit
@@ -91,6 +104,17 @@ def test_error_just_past_the_limit(sign):
     computed = 2.25
     assert clamp_bias_dc.error(computed + sign * bar * (1 + STEP), computed) > bar
     assert clamp_bias_dc.error(computed + sign * bar * (1 - STEP), computed) <= bar
+
+
+@pytest.mark.parametrize("loaded", [[2.30, 2.36], [2.36, 2.30]])
+def test_pin_shift_takes_the_larger_move_in_either_order(loaded):
+    assert clamp_bias_dc.pin_shift(2.35, loaded) == pytest.approx(0.05)
+
+
+def test_pin_shift_just_past_the_limit():
+    bar = pin_limit()
+    assert clamp_bias_dc.pin_shift(2.0, [2.0 + bar * (1 + STEP), 2.0]) > bar
+    assert clamp_bias_dc.pin_shift(2.0, [2.0, 2.0 - bar * (1 - STEP)]) <= bar
 
 
 # Post script
@@ -108,25 +132,34 @@ def test_post_without_log_fails(tmp_path):
     assert done.returncode == 1 and "run.log" in done.stderr
 
 
+LOADED = "vbias_in_v = 2.352\nvbias_out_v = 2.348\n"
+
+
 def test_post_with_garbled_vbias_fails(tmp_path):
-    done = post(tmp_path, "vbias_v = 2.2.5\n", process="tt", temp=25, vdd=3.3)
+    done = post(tmp_path, "vbias_v = 2.2.5\n" + LOADED, process="tt", temp=25, vdd=3.3)
     assert done.returncode == 1 and "not a number" in done.stderr
 
 
+def test_post_without_loaded_reading_fails(tmp_path):
+    done = post(tmp_path, "vbias_v = 2.35\nvbias_in_v = 2.352\n", process="tt", temp=25, vdd=3.3)
+    assert done.returncode == 1 and "vbias_out_v" in done.stderr
+
+
 def test_post_without_corner_fails(tmp_path):
-    done = post(tmp_path, "vbias_v = 2.25\n", temp=25, vdd=3.3)
+    done = post(tmp_path, "vbias_v = 2.25\n" + LOADED, temp=25, vdd=3.3)
     assert done.returncode == 1 and "SIGNOFF_PROCESS" in done.stderr
 
 
 @pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
 def test_post_at_typ(tmp_path):
-    # 2.2548 V is the schematic's Vbias at tt, 25 C, VDD 3.3 V; the two PMOS
-    # thresholds at 60 nA add to 2.3027 V (a run of this script)
-    done = post(tmp_path, "vbias_v = 2.2548\n", process="tt", temp=25, vdd=3.3)
+    # 2.3500 V is a reading made up for the test; the two PMOS thresholds at
+    # 30 nA add to 2.3982 V (a run of this script)
+    done = post(tmp_path, "vbias_v = 2.3500\n" + LOADED, process="tt", temp=25, vdd=3.3)
     assert done.returncode == 0, done.stderr
     lines = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert float(lines["vbias_computed_v"]) == pytest.approx(2.3027, abs=1e-3)
-    assert float(lines["vbias_error_v"]) == pytest.approx(2.3027 - 2.2548, abs=1e-3)
+    assert float(lines["vbias_computed_v"]) == pytest.approx(2.3982, abs=1e-3)
+    assert float(lines["vbias_error_v"]) == pytest.approx(2.3982 - 2.3500, abs=1e-3)
+    assert float(lines["pin_shift_v"]) == pytest.approx(0.002, abs=1e-6)
     drops = float(lines["vtp1_v"]) + float(lines["vtp2_v"])
     assert drops == pytest.approx(float(lines["vbias_computed_v"]), abs=1e-5)
 

@@ -2,11 +2,13 @@
 # test_detector_cells.py  VDDIO and drive detector generators
 # ---------------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
-from esvio import netlist, registry, template
+from esvio import kit, netlist, registry, template
 from esvio.cells import generator
 from esvio.paths import ROOT
+from spice import ngspice, printed
 
 CELLS = ["esvio_vddio_detector", "esvio_drive_detector"]
 
@@ -96,3 +98,38 @@ def test_signal_pins_on_the_pin_grid(spec, name):
 def test_signal_pins_and_directions(spec, name, pins):
     found = {pin.name: pin.direction for pin in drawn(spec, name).pins if pin.use == "SIGNAL"}
     assert found == pins
+
+
+# VDDIO current while VDD ramps
+
+RAMP_HEAD = """* detectors_ramp at tt
+.lib {models}/cornerMOShv.lib mos_tt
+.temp 25
+.param vdd=3.3 vddio=3.3
+.include {cells}/esvio_vddio_detector.spice
+.include {cells}/esvio_drive_detector.spice
+"""
+
+
+def ramp_deck(tail: str = "") -> str:
+    head = RAMP_HEAD.format(models=kit.path("libs.tech", "ngspice", "models"), cells=ROOT / "cells")
+    body = (ROOT / "benches" / "detectors_ramp.sp").read_text()
+    return head + body.replace(".endc", tail + ".endc")
+
+
+def test_ramp_current_is_the_largest_of_both_sweeps(tmp_path):
+    # the bench's figure against the largest |i| of the rising and falling
+    # sweeps, read back from tables and taken in Python
+    text = ngspice(tmp_path, ramp_deck("set wr_singlescale\nwrdata rising.txt dc1.vvddio#branch\n"
+                                       "wrdata falling.txt vvddio#branch\n"))
+    rising, falling = (np.loadtxt(tmp_path / f"{name}.txt") for name in ("rising", "falling"))
+    largest = max(np.abs(rising[:, 1]).max(), np.abs(falling[:, 1]).max())
+    assert printed(text, "ramp_vddio_current_a") == pytest.approx(largest, rel=1e-6)
+    assert 1e-7 < largest < 1e-4
+    assert rising[0, 0] < rising[-1, 0] and falling[0, 0] > falling[-1, 0]
+
+
+def test_ramp_deck_without_cells_fails(tmp_path):
+    text = ramp_deck().replace(".include", "* .include")
+    with pytest.raises(AssertionError):
+        ngspice(tmp_path, text)

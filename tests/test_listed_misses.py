@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 
 import pytest
 
@@ -12,12 +13,16 @@ from esvio import kit
 from esvio.paths import ROOT
 from spice import ngspice, printed
 
+sys.path.insert(0, str(ROOT / "benches"))
+import clamp_bias                      # noqa: E402
+
 CASES = ROOT / "tests" / "cases"
 PENDING = ROOT / "signoff" / "pending"
 CELLS = ("esvio_vddl_detector", "esvio_level_up", "esvio_predriver")
 MISSES = ("plan:case:hold_below_1v1", "plan:case:up_during_vdd_ramp", "plan:case:oeh_ramp_vddl_present",
-          "plan:case:vddl_step_at_oe_rise", "plan:case:open_vdd_rail_coupling", "plan:case:detector_ramp_current",
-          "plan:case:holder_before_vl", "plan:case:vl_at_low_vdd", "plan:case:clamp_bias_pin_leakage")
+          "plan:case:vddl_step_at_oe_rise", "plan:case:open_vdd_rail_coupling",
+          "plan:case:holder_before_vl", "plan:case:vl_at_low_vdd", "plan:case:clamp_bias_mirror_skew",
+          "plan:case:clamp_bias_quasi_off_start", "plan:case:vg4_fast_vddio_ramp")
 
 
 def deck(case: str, process: str, temperature: float, netlists: list, parameters: str = "") -> str:
@@ -65,3 +70,20 @@ def test_open_vdd_rail_after_a_vddio_step(tmp_path):
     cells = ("esvio_vddio_detector", "esvio_drive_detector", "esvio_level_converter")
     log = ngspice(tmp_path, deck("vddio_first_open_rail_step.sp", "tt", 25, extracted(cells), "vdd=3.3 vddio=3.3"))
     assert printed(log, "vdd_open_v") <= 0.1
+
+
+@pytest.mark.xfail(reason="listed miss plan:case:clamp_bias_mirror_skew: one mirror device 10% off moves Vbias "
+                          "past the vbias_error limit", strict=False)
+def test_clamp_bias_with_a_skewed_mirror(tmp_path):
+    vbias = printed(ngspice(tmp_path / "cell", deck("clamp_bias_mirror_skew.sp", "ss", -40, [])), "vbias_v")
+    computed = clamp_bias.compute("ss", -40, 3.0, tmp_path / "thresholds")["vbias"]
+    assert abs(vbias - computed) <= 0.05, f"Vbias {vbias:.4f} V against {computed:.4f} V from the thresholds"
+
+
+@pytest.mark.xfail(reason="listed miss plan:case:vg4_fast_vddio_ramp: VG4 follows a fast VDDIO ramp while VDD is at 0 V",
+                   strict=False)
+def test_vg4_low_while_vddio_ramps(tmp_path):
+    schematics = [ROOT / "cells" / f"{cell}.spice"
+                  for cell in ("esvio_vddio_detector", "esvio_drive_detector", "esvio_level_converter")]
+    vg4 = printed(ngspice(tmp_path, deck("vddio_ramp_vg4.sp", "ff", 125, schematics)), "vg4_max_v")
+    assert vg4 <= 0.1, f"VG4 reached {vg4:.3f} V while VDDIO ramped"

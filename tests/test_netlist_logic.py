@@ -130,6 +130,26 @@ def test_port_without_device(tmp_path):
         logic.directions(circuit)
 
 
+@pytest.mark.parametrize("text, directions", [
+    # a gate input that a switch also passes on to another port
+    (".subckt c A Y VDD VSS\nXMP Y A VDD VDD sg13_hv_pmos l=0.5u w=1u\nXMN Y A A VSS sg13_hv_nmos l=0.6u w=1u\n.ends c\n",
+     {"A": "input", "Y": "output"}),
+    # the same port with a channel to a supply drives, so it is an output
+    (".subckt c A Y VDD VSS\nXMP Y A VDD VDD sg13_hv_pmos l=0.5u w=1u\nXMN A Y VSS VSS sg13_hv_nmos l=0.6u w=1u\n.ends c\n",
+     {"A": "output", "Y": "output"}),
+    # a channel to an inner net drives too
+    (".subckt c A Y VDD VSS\nXMP Y A VDD VDD sg13_hv_pmos l=0.5u w=1u\nXMN N A A VSS sg13_hv_nmos l=0.6u w=1u\n"
+     "XMN2 N Y VSS VSS sg13_hv_nmos l=0.6u w=1u\n.ends c\n", {"A": "output", "Y": "output"}),
+])
+def test_switch_passes_an_input_on(tmp_path, text, directions):
+    assert logic.directions(read_text(tmp_path, text)) == directions | {"VDD": "power", "VSS": "ground"}
+
+
+def test_drive_detector_vl_is_an_input():
+    kinds = logic.directions(netlist.read(CELLS / "esvio_drive_detector.spice"))
+    assert kinds["VL"] == "input" and kinds["VG4"] == "output"
+
+
 # Supply domains and bias inputs
 
 def test_level_converter_domains_and_bias():

@@ -83,22 +83,23 @@ def test_signal_pins_on_the_pin_grid(spec, name):
             assert place == pytest.approx(round(place), abs=1e-6), pin.name
 
 
-def test_clamp_bias_stages_are_one_diffusion(spec):
+def test_clamp_bias_chain_is_one_diffusion(spec):
     drawing = generator("esvio_clamp_bias").draw(spec).finish()
-    stages = sorted((device for device in drawing.devices if device.kind == "pmos"),
-                    key=lambda device: device.channel.left)
-    assert [(device.length, device.width) for device in stages] == [(0.50, 0.30), (0.50, 0.30)]
-    lower, upper = stages
+    lower, upper = sorted((device for device in drawing.devices if device.kind == "pmos"),
+                          key=lambda device: device.channel.left)[:2]
+    assert [(device.length, device.width) for device in (lower, upper)] == [(1.00, 0.30), (1.00, 0.30)]
     activ = [box for layer, box in drawing.shapes if layer == "Activ"]
     assert any((box.left, box.right) == (lower.activ.right, upper.activ.left) for box in activ)
 
 
-def test_clamp_bias_pin_on_both_sources(spec):
+def test_clamp_bias_pin_on_chain_and_start_up(spec):
     drawing = generator("esvio_clamp_bias").draw(spec).finish()
     pin = next(pin for pin in drawing.pins if pin.name == "VBIAS")
-    upper = max((device for device in drawing.devices if device.kind == "pmos"), key=lambda device: device.channel.left)
-    pull_up = next(device for device in drawing.devices if device.kind == "nmos")
-    for landing in (upper.source, pull_up.source):
-        assert pin.rect.left <= landing.centre[0] <= pin.rect.right
-        assert pin.rect.bottom <= landing.bottom and landing.top <= pin.rect.top
-
+    upper = sorted((device for device in drawing.devices if device.kind == "pmos"),
+                   key=lambda device: device.channel.left)[1]
+    start = min((device for device in drawing.devices if device.kind == "nmos"), key=lambda device: device.channel.left)
+    assert pin.rect.left <= start.source.centre[0] <= pin.rect.right
+    assert pin.rect.bottom <= start.source.bottom
+    metal = [box for layer, box in drawing.shapes if layer == "Metal1"]
+    assert any(box.left <= upper.source.centre[0] and pin.rect.right <= box.right and
+               box.bottom <= pin.rect.top <= box.top for box in metal)

@@ -4,10 +4,11 @@
 
 from ..canvas import Canvas, snap
 
-FIRST = ((0.60, 0.50), (0.50, 0.30))     # MN1, MP1 (L, W)
-SECOND = ((0.60, 0.50), (0.50, 1.00))    # MN2, MP2
-VL_PIN = 9               # first inverter's gates
-VG4_PIN = 14             # second inverter's drains land on this pin
+FIRST = ((4.00, 0.30), (4.00, 0.30))     # MN1, MP1 (L, W)
+SECOND = ((4.00, 0.30), (0.50, 1.00))    # MN2, MP2
+VL_PIN = 13              # first inverter's gates
+VG4_PIN = 28             # second inverter's drains land on this pin
+VL_TRACK = 2.60          # MN2's source to VL over Metal2, below the VLB jog
 
 
 def draw(template):
@@ -41,8 +42,7 @@ def draw(template):
     mp1 = canvas.transistor("pmos", vl_x, *FIRST[1], source="left", oxide=oxide)
     mn2 = canvas.transistor("nmos", n_x, *SECOND[0], source="left")
     mp2 = canvas.transistor("pmos", p_x, *SECOND[1], source="left", oxide=oxide)
-    for device in (mn1, mn2):
-        canvas.to_rail(device.source, "VSS")
+    canvas.to_rail(mn1.source, "VSS")
 
     # VDDIO: both sources to the island strip, and a stub down to the Metal3 pin
     strip_y = ring_strip.centre[1]
@@ -60,8 +60,16 @@ def draw(template):
     jog = canvas.track_near(template["wells.nwell_edge"])
     vlb_x = mn1.drain.centre[0]
     canvas.vertical(vlb_x, mn1.drain.bottom, mp1.drain.top)
-    canvas.vertical(p_x, mn2.gate.bottom, mp2.gate.top, rule("M1.a"))
+    canvas.vertical(n_x, mn2.gate.bottom, jog, rule("M1.a"))
+    canvas.vertical(p_x, jog, mp2.gate.top, rule("M1.a"))
     canvas.path([(vlb_x, jog), (p_x, jog)])
+
+    # MN2's source on VL, across VLB over Metal2
+    source_x = mn2.source.centre[0]
+    canvas.vertical(source_x, mn2.source.bottom, VL_TRACK, mn2.source.right - mn2.source.left)
+    for x in (vl_x, source_x):
+        canvas.via1(x, VL_TRACK)
+    canvas.path([(vl_x, VL_TRACK), (source_x, VL_TRACK)], layer="Metal2")
 
     vl = canvas.vertical(vl_x, mn1.gate.bottom, mp1.gate.top)
     vg4 = canvas.vertical(vg4_x, mn2.drain.bottom, mp2.drain.top)

@@ -4,10 +4,10 @@
 
 from ..canvas import Canvas, snap
 
-SENSE = ((0.60, 0.50), (0.50, 0.30))     # MN1, MP1 (L, W)
+SENSE = ((4.00, 0.30), (4.00, 0.30))     # MN1, MP1 (L, W)
 OUTPUT = ((0.60, 0.50), (0.50, 1.00))    # MN2, MP2
-SENSE_X = 4.56           # MN1 and MP1 gates, the least the island's ring and oxide allow
-VL_PIN = 21              # MN2 and MP2 drains land on this pin
+SENSE_X = 6.31           # MN1 and MP1 gates, the least the island's ring and oxide allow
+VL_PIN = 29              # MN2 and MP2 drains land on this pin
 VDD_X = 2.00             # VDD gate net up to the rail, between the left strip and the island
 
 

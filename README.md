@@ -40,8 +40,7 @@ OpenROAD-flow-scripts (`doc/block.rst`), and `make signoff` characterises and
 then runs `make check`: `signoff run` of `signoff/esvio.toml`,
 `signoff/esvio_io.toml` and `signoff/control.toml` on what was just built,
 `make mixed`, and the pending list. Only a run whose last line is SIGNOFF
-PASS is signed off; `signoff/control.toml` ends SIGNOFF OPEN while rows of
-cells not built yet stand in `signoff/pending`. `.ci/run` installs, tests, characterises, builds the block and
+PASS is signed off. `.ci/run` installs, tests, characterises, builds the block and
 signs off in that order.
 
 The `esvio` command is installed in the virtual environment. It is called
@@ -86,9 +85,9 @@ The table lists the cells built so far. Areas are from the drawn layouts.
 | esvio_level_up | A (VDDL) to Y (VDD), Y low while HOLD is high, VDDL island | 36 | 145.152 |
 | esvio_vddl_detector | HOLD high while VDDL cannot switch a level-up | 33 | 133.056 |
 | esvio_predriver | UP, DN and OEH (VDD) from DOUT and OE (VDD) | 26 | 104.832 |
-| esvio_vddio_detector | VL = VDD while VDD is present, 0 V while VDDIO precedes VDD | 25 | 100.8 |
-| esvio_drive_detector | VG4 (Vg4 select) = VDDIO while VL is high, no VDD branch | 23 | 92.736 |
-| esvio_clamp_bias | Vbias two hv PMOS thresholds above VSS | 13 | 52.416 |
+| esvio_vddio_detector | VL = VDD while VDD is present, 0 V while VDDIO precedes VDD | 33 | 133.056 |
+| esvio_drive_detector | VG4 (Vg4 select) = VDDIO while VL is high, no VDD branch | 37 | 149.184 |
+| esvio_clamp_bias | Vbias two hv PMOS thresholds above VSS, fed from a PMOS specific-current reference | 36 | 145.152 |
 
 `studies/library_compare` compares the decaps, esvio_antenna and the gates of esvio_spare with the kit's and c4m's cells in area, delay, capacitance and leakage.
 
