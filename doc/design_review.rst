@@ -654,8 +654,19 @@ gives each finding and what answers it.
        loses to MN1 at VDD 0.71 to 1.02 V, before VL releases it at 1.06
        to 1.36 V, so Q falls more than 0.1 V below VDDIO.
      - moderate
-     - None yet; the holder must win up to VL's switching point.
-     - Listed miss ``plan:case:holder_before_vl``.
+     - None built. MN1 with its source through two NMOS gated by VL was
+       drawn and went to a reader who saw only the requirements and that
+       change: Q held within 0.1 V of VDDIO in all 288 ramp runs, but
+       after VDD collapses the node between them is left without a path
+       and falls to about −0.5 V, which holds 3.79 V across MN1 for over
+       500 µs (ss, −40 °C, VDDIO 3.3 V). The reader proposes feeding the
+       UPB inverter from VL instead, so UPB cannot rise while VL is low.
+       Once VL rises, the pull-down still fights the holder, which is on
+       until VL nears VDDIO less a PMOS threshold: up to 82 µA from VDDIO
+       per converter over a 1 ms ramp as drawn, 55 to 58 µA with the
+       gated pull-down.
+     - Listed misses ``plan:case:holder_before_vl`` and
+       ``plan:case:converter_ramp_current``.
    * - Q3
      - At VDDIO 1.104 V, VL and VG4 switch on at VDD 0.52 to 0.60 V.
      - moderate

@@ -22,7 +22,8 @@ CELLS = ("esvio_vddl_detector", "esvio_level_up", "esvio_predriver")
 MISSES = ("plan:case:hold_below_1v1", "plan:case:up_during_vdd_ramp", "plan:case:oeh_ramp_vddl_present",
           "plan:case:vddl_step_at_oe_rise", "plan:case:open_vdd_rail_coupling",
           "plan:case:holder_before_vl", "plan:case:vl_at_low_vdd", "plan:case:clamp_bias_mirror_skew",
-          "plan:case:clamp_bias_quasi_off_start", "plan:case:vg4_fast_vddio_ramp")
+          "plan:case:clamp_bias_quasi_off_start", "plan:case:vg4_fast_vddio_ramp",
+          "plan:case:converter_ramp_current")
 
 
 def deck(case: str, process: str, temperature: float, netlists: list, parameters: str = "") -> str:

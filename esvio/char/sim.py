@@ -3,8 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -66,6 +68,18 @@ def spiceinit() -> str:
     return "\n".join(lines) + "\n"
 
 
+def run_deck(text: str) -> tuple:
+    """ngspice -b on one deck in a folder of its own, single-threaded: the
+    finished process and the values of its 'name = value' lines."""
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        (folder / ".spiceinit").write_text(spiceinit())
+        (folder / "run.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/bin:/usr/local/bin:/bin"})
+    return done, dict(re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M))
+
+
 def pwl(points) -> str:
     return " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points)
 
@@ -88,7 +102,7 @@ def bias_source(cell: Cell, corner: Corner, point: Point, pin: str) -> list:
 
 
 def deck(cell: Cell, corner: Corner, points: list, options: str, max_step: float, steps: int,
-         sweep_hz: float = 1e6) -> str:
+         sweep_hz: float = 1e6, first_step: float | None = None) -> str:
     rails = {port: corner.supply(port) for port in cell.supplies}
     lines = [f"* esvio char {cell.name} {corner.name}, {len(points)} points", *corner.models(),
              f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
@@ -118,7 +132,7 @@ def deck(cell: Cell, corner: Corner, points: list, options: str, max_step: float
             lines += sweep_lines(cell, corner, point, sweep_hz)
             continue
         step = max(max_step, point.stop / steps)
-        lines += [f"tran {max_step / 10:.6g} {point.stop:.12g} 0 {step:.6g}",
+        lines += [f"tran {first_step or max_step / 10:.6g} {point.stop:.12g} 0 {step:.6g}",
                   f"wrdata {point.name}.txt {probes}", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -146,34 +160,60 @@ def columns(cell: Cell) -> list:
 
 def run_batch(cell: Cell, corner: Corner, points: list, folder: Path, options: str, max_step: float,
               steps: int, sweep_hz: float = 1e6) -> dict:
-    """Run one ngspice process on the points; {point name: Waves}."""
+    """Run one ngspice process on the points; {point name: Waves}.
+
+    A transient that ngspice gives up on (timestep too small) writes a short
+    table. Those points run once more in their own process, starting with a
+    step ten times smaller; a point that fails again stops the batch."""
+    found, failed = _run_points(cell, corner, points, folder, options, max_step, steps, sweep_hz, None)
+    if failed:
+        again = [point for point in points if point.name in failed]
+        more, still = _run_points(cell, corner, again, folder / "retry", options, max_step, steps, sweep_hz,
+                                  max_step / 100)
+        if still:
+            raise SimulationError(next(iter(still.values())))
+        found.update(more)
+    return found
+
+
+def _run_points(cell, corner, points, folder, options, max_step, steps, sweep_hz, first_step):
+    """({point name: Waves}, {point name: error} for transients that stopped short)."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "batch.sp").write_text(deck(cell, corner, points, options, max_step, steps, sweep_hz))
+    (folder / "batch.sp").write_text(deck(cell, corner, points, options, max_step, steps, sweep_hz, first_step))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "batch.sp"], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise SimulationError(f"ngspice stopped with code {done.returncode}; see {folder / 'ngspice.log'}")
-    found = {}
+    found, failed = {}, {}
     for point in points:
         reader = read_operating_point if point.moved is None else read_wrdata
+        transient = point.moved is not None and not point.sweep
         try:
             if point.sweep:
                 waves = read_sweep(folder, point, cell.high(corner, point.moved))
             else:
                 waves = reader(folder / f"{point.name}.txt", columns(cell))
         except MeasureError as error:
-            raise SimulationError(f"{cell.name} {corner.name}: {error}; see {folder / 'ngspice.log'}") from None
-        if point.moved is not None and not point.sweep and waves.time[-1] < point.stop * 0.9999:
-            raise SimulationError(f"{cell.name} {corner.name}: run {point.name} stopped at "
-                                  f"{waves.time[-1] * 1e9:.4g} ns of {point.stop * 1e9:.4g} ns")
+            message = f"{cell.name} {corner.name}: {error}; see {folder / 'ngspice.log'}"
+            if transient and "aborted" in (folder / "ngspice.log").read_text(errors="replace"):
+                failed[point.name] = message
+                continue
+            raise SimulationError(message) from None
+        if transient and waves.time[-1] < point.stop * 0.9999:
+            message = (f"{cell.name} {corner.name}: run {point.name} stopped at "
+                       f"{waves.time[-1] * 1e9:.4g} ns of {point.stop * 1e9:.4g} ns")
+            if "aborted" in (folder / "ngspice.log").read_text(errors="replace"):
+                failed[point.name] = message
+                continue
+            raise SimulationError(message)
         found[point.name] = waves
-    return found
+    return found, failed
 
 
 def read_sweep(folder: Path, point: Point, high: float):

@@ -2,7 +2,6 @@
 # sensitivity.py  Vbias error of esvio_clamp_bias against device sizes
 # ---------------------------------------------------------------------------
 
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import clamp_bias                        # noqa: E402
 from esvio import kit                    # noqa: E402
-from esvio.char.sim import spiceinit     # noqa: E402
+from esvio.char.sim import run_deck      # noqa: E402
 
 CORNERS = [("tt", 25, 3.3), ("ss", -40, 3.0), ("ss", 125, 3.0), ("ff", -40, 3.3), ("ff", 125, 3.3),
            ("sf", -40, 3.3), ("sf", 125, 3.3), ("fs", -40, 3.0), ("fs", 125, 3.0)]
@@ -45,24 +44,15 @@ XMN4 G G VBIAS VSS sg13_hv_nmos l=2u w=0.3u
 """
 
 
-def ngspice(text: str) -> str:
-    with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(spiceinit())
-        (folder / "run.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/bin:/usr/local/bin:/bin"})
-    if done.returncode != 0:
-        raise SystemExit(f"sensitivity.py: ngspice failed:\n{done.stdout[-800:]}")
-    return done.stdout
-
-
 def vbias(sizes: dict, process: str, temperature: float, vdd: float) -> float:
     models = kit.path("libs.tech", "ngspice", "models")
     text = (f"* sensitivity\n.lib {models}/cornerMOShv.lib mos_{process}\n.temp {temperature}\n.options gmin=1e-15\n"
             + CELL.format(**sizes) + f"vdd vdd 0 {vdd}\nx1 vbias vdd 0 cb\n.control\nop\nprint v(vbias)\n.endc\n.end\n")
-    line = next(line for line in ngspice(text).splitlines() if line.startswith("v(vbias)"))
-    return float(line.split("=")[1])
+    done, _ = run_deck(text)
+    lines = [line for line in done.stdout.splitlines() if line.startswith("v(vbias)")]
+    if done.returncode != 0 or not lines:
+        raise SystemExit(f"sensitivity.py: the run at {process}, {temperature} C failed:\n{done.stdout[-800:]}")
+    return float(lines[0].split("=")[1])
 
 
 def main() -> int:

@@ -2,17 +2,14 @@
 # supply.py  Vbias against VDD and start-up of esvio_clamp_bias
 # ---------------------------------------------------------------------------
 
-import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from esvio import kit                    # noqa: E402
-from esvio.char.sim import spiceinit     # noqa: E402
+from esvio.char.sim import run_deck      # noqa: E402
 
 # Process, temperature and VDD of each corner of signoff/control.toml
 CORNERS = [("tt", 25, 3.3), ("ss", -40, 3.0), ("ss", 125, 3.0), ("ff", -40, 3.3), ("ff", 125, 3.3),
@@ -47,14 +44,8 @@ meas tran ramp_2m_v find v(vbias) at=2m
 
 def run(process, temperature, vdd) -> dict:
     models = kit.path("libs.tech", "ngspice", "models")
-    with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(spiceinit())
-        (folder / "run.sp").write_text(DECK.format(models=models, process=process, cells=ROOT / "cells",
-                                                   temperature=temperature, vdd=vdd))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/bin:/usr/local/bin:/bin"})
-    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M))
+    done, found = run_deck(DECK.format(models=models, process=process, cells=ROOT / "cells",
+                                       temperature=temperature, vdd=vdd))
     names = ("low_v", "high_v", "ramp_100u_v", "ramp_2m_v")
     if done.returncode != 0 or any(name not in found for name in names):
         raise SystemExit(f"supply.py: the run at {process}, {temperature} C failed:\n{done.stdout[-800:]}{done.stderr[-800:]}")

@@ -2,17 +2,14 @@
 # delay.py  predriver path delays on the extracted cells
 # ---------------------------------------------------------------------------
 
-import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from esvio import kit                    # noqa: E402
-from esvio.char.sim import spiceinit     # noqa: E402
+from esvio.char.sim import run_deck      # noqa: E402
 
 CELLS = ("esvio_vddl_detector", "esvio_level_up", "esvio_predriver")
 EXTRACTED = ROOT / "build" / "extracted"
@@ -67,14 +64,8 @@ def netlists() -> list:
 def run(hv, lv, temperature, vdd, vddl) -> dict:
     models = kit.path("libs.tech", "ngspice", "models")
     includes = "\n".join(f".include {file}" for file in netlists())
-    with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(spiceinit())
-        (folder / "run.sp").write_text(DECK.format(models=models, hv=hv, lv=lv, includes=includes, temperature=temperature,
-                                                   vdd=vdd, vddl=vddl, half=vdd / 2, half_l=vddl / 2))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/bin:/usr/local/bin:/bin"})
-    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M))
+    done, found = run_deck(DECK.format(models=models, hv=hv, lv=lv, includes=includes, temperature=temperature,
+                                       vdd=vdd, vddl=vddl, half=vdd / 2, half_l=vddl / 2))
     if done.returncode != 0 or any(name not in found for name in NAMES):
         raise SystemExit(f"delay.py: the run at hv {hv}, lv {lv}, {temperature} C failed:\n{done.stdout[-800:]}")
     return {name: float(found[name]) for name in NAMES}

@@ -2,17 +2,14 @@
 # levels.py  switching levels of the VDDL detector and a level-up pair
 # ---------------------------------------------------------------------------
 
-import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from esvio import kit                    # noqa: E402
-from esvio.char.sim import spiceinit     # noqa: E402
+from esvio.char.sim import run_deck      # noqa: E402
 
 # Process, temperature and VDD of each row; VDDL at 1.08 V for the current
 CORNERS = [("ss", -40, 3.0), ("ss", 125, 3.0), ("sf", -40, 3.3), ("sf", 125, 3.3), ("fs", -40, 3.0),
@@ -48,14 +45,8 @@ meas dc falling_v when v(hold)={half} rise=1
 
 def run(process, temperature, vdd) -> dict:
     models = kit.path("libs.tech", "ngspice", "models")
-    with tempfile.TemporaryDirectory() as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(spiceinit())
-        (folder / "run.sp").write_text(DECK.format(models=models, process=process, cells=ROOT / "cells",
-                                                   temperature=temperature, vdd=vdd, vddl=VDDL, half=vdd / 2))
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              env={"SPICE_USERINIT_DIR": str(folder), "PATH": "/usr/bin:/usr/local/bin:/bin"})
-    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M))
+    done, found = run_deck(DECK.format(models=models, process=process, cells=ROOT / "cells",
+                                       temperature=temperature, vdd=vdd, vddl=VDDL, half=vdd / 2))
     names = ("pair_v", "falling_v", "rising_v", "detector_current_a")
     if done.returncode != 0 or any(name not in found for name in names):
         raise SystemExit(f"levels.py: the run at {process}, {temperature} C failed:\n{done.stdout[-800:]}{done.stderr[-800:]}")

@@ -147,7 +147,10 @@ at the corners of `signoff/esvio.limits.toml`. Tables are 7 by 7 in input
 transition (20% to 80%) and load; grid, thresholds and run settings are in
 `spec/char.toml`. Each ngspice process runs one batch of points in its own
 folder under `build/char/runs`, single-threaded, and one process per core
-runs at a time. Liberty is written only after the last run, each file under
+runs at a time. A transient that ngspice abandons (timestep too small) is
+run once more in a process of its own with a first step ten times smaller,
+and a second failure stops the characterisation. Liberty is written only
+after the last run, each file under
 a temporary name that is then renamed, so a run that fails or is
 interrupted leaves the files of the last good run. The Verilog delays are
 taken from the typical Liberty.
