@@ -807,10 +807,14 @@ outside the project and are not kept.
        10 µs (ff, 125 °C). The 4 µm first inverter lifts VLB slowly, so
        MP2 conducts; the previous cells stayed at or below 0.03 V.
      - serious
-     - None yet. A wider or shorter first PMOS, a wider detector PMOS, or
-       both, were run on the schematics: at most they halved the glitch
-       while the ramp row rose to 10 to 12 µA. The reviewer's capacitor
-       from VDDIO to VLB needs about 4 µm more than the 38 sites allow.
+     - None yet. Variants with a stronger first PMOS and a wider detector
+       PMOS were run on the schematics outside the project: the best
+       (first PMOS 1.00/2.00 µm) cut the glitch to 0.75 V for 10 ns and
+       0.13 V for 10 µs while the ramp row rose to 10.06 µA, past its
+       bound; the others reached 8.4 to 11.9 µA with smaller gains, and
+       the reviewer's first PMOS of 0.30/0.50 µm 12.05 µA. The reviewer's
+       capacitor from VDDIO to VLB needs about 4 µm more than the 38 sites
+       allow.
        With VDD absent, NM201, whose gate is at VDD in the paper's stack,
        is off, so the glitch alone opens no path from PAD; this is to be
        shown with the slice.
