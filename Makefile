@@ -52,6 +52,7 @@ block: core
 mixed: core
 	signoff extract signoff/control.toml
 	$(BIN)/python benches/gating_mixed.py
+	$(BIN)/python benches/gating_mixed.py --deck benches/gating_oe.sp --folder build/gating_mixed_oe
 
 # Tests and sign-off
 

@@ -9,6 +9,10 @@
 * towards XB high when neither input can drive it. Y = NOR(XB, HOLD), so Y
 * follows A and is 0 V while HOLD is high. The NOR's NMOS is as wide as its
 * PMOS, so that Y falls while XB is still low in its slow rise through MP2.
+* MP2 is shorter than MP3, because only XB's rise through MP2 delays Y's
+* falling edge. Its length is the shortest that keeps the VDDL level at which
+* its side of the pair stops switching below the VDDL detector's at ss,
+* -40 C, with margin.
 
 .subckt esvio_level_up A HOLD Y VDD VDDL VSS
 XMN1 AB A VSS VSS sg13_lv_nmos l=0.13u w=0.50u
@@ -17,7 +21,7 @@ XMN2A XB A VSS VSS sg13_hv_nmos l=0.60u w=1.00u
 XMN2B XB A VSS VSS sg13_hv_nmos l=0.60u w=1.00u
 XMN3A X AB VSS VSS sg13_hv_nmos l=0.60u w=1.00u
 XMN3B X AB VSS VSS sg13_hv_nmos l=0.60u w=1.00u
-XMP2 XB X VDD VDD sg13_hv_pmos l=3.00u w=0.15u
+XMP2 XB X VDD VDD sg13_hv_pmos l=2.25u w=0.15u
 XMP3 X XB VDD VDD sg13_hv_pmos l=3.00u w=0.15u
 XMN6 X XB VSS VSS sg13_hv_nmos l=0.60u w=0.30u
 XMN4 Y XB VSS VSS sg13_hv_nmos l=0.60u w=1.00u

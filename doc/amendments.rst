@@ -238,28 +238,29 @@ high, which adds 2 to 5 mV of hysteresis.
 
 The table gives the switching levels of the schematics at each process and
 temperature end, from DC sweeps of VDDL by ``studies/predriver_levels/levels.py``
-(run on the commit that adds this section), against the level at which one
-side of a level-up pair stops switching. The current is the detector's VDD
-current at VDDL 1.08 V, the lowest VDDL, which gives the most.
+(run on the commit that shortens MP2 of esvio_level_up to 2.25 um), against
+the level at which the MP2 side of a level-up pair stops switching. MP2 is
+the shorter load of the pair, so its side stops first. The current is the
+detector's VDD current at VDDL 1.08 V, the lowest VDDL, which gives the most.
 
 =========== ====== ========= ========= =========== ===========
 Process     VDD    Pair      Detector  Detector    VDD current
             (V)    (V)       falling   rising (V)  (uA)
                              (V)
 =========== ====== ========= ========= =========== ===========
-ss, -40 C   3.0    0.825     0.875     0.875       0.013
-ss, 125 C   3.0    0.711     0.861     0.865       0.062
-sf, -40 C   3.3    0.821     1.034     1.034       0.168
-sf, 125 C   3.3    0.713     1.007     1.010       0.214
-fs, -40 C   3.0    0.742     0.850     0.852       0.023
-fs, 125 C   3.0    0.628     0.831     0.834       0.077
-ff, -40 C   3.3    0.736     1.003     1.004       0.209
-ff, 125 C   3.3    0.628     0.973     0.976       0.247
-tt, -40 C   3.3    0.789     0.991     0.993       0.132
-tt, 125 C   3.3    0.680     0.964     0.969       0.185
+ss, -40 C   3.0    0.848     0.875     0.876       0.013
+ss, 125 C   3.0    0.739     0.863     0.866       0.062
+sf, -40 C   3.3    0.849     1.034     1.036       0.168
+sf, 125 C   3.3    0.745     1.008     1.012       0.214
+fs, -40 C   3.0    0.765     0.851     0.852       0.023
+fs, 125 C   3.0    0.656     0.832     0.835       0.077
+ff, -40 C   3.3    0.763     1.004     1.006       0.209
+ff, 125 C   3.3    0.660     0.974     0.978       0.247
+tt, -40 C   3.3    0.815     0.992     0.994       0.132
+tt, 125 C   3.3    0.711     0.966     0.970       0.185
 =========== ====== ========= ========= =========== ===========
 
-The narrowest margins are 50 mV between the detector and the pair at ss and
+The narrowest margins are 27 mV between the detector and the pair at ss and
 -40 C, and 46 mV between the detector and the lowest VDDL at sf and -40 C.
 Mismatch was not simulated in the project.
 

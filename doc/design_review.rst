@@ -614,6 +614,12 @@ not kept. The table gives each finding and what answers it.
        ``plan:case:vddl_step_at_oe_rise`` with the first stimulus in
        ``tests/cases/vddl_sweep_step_at_oe_rise.sp`` and its expected
        failure in ``tests/test_listed_misses.py``.
+   * - P10
+     - OE toggling with Dout held, four predrivers on the OE level-up: DN
+       settle error 0.627 at ss, 125 °C.
+     - serious
+     - MP2 shortened from 3.00 to 2.25 µm: 0.020.
+     - ``gating_oe_settle``, ``make mixed``.
 
 8 Review of the detectors and the clamping bias
 ===============================================

@@ -8,7 +8,7 @@ module esvio_level_up (A, HOLD, Y);
   output Y;
   assign Y = A;
   specify
-    (A => Y) = (0.786, 4.066);
+    (A => Y) = (0.797, 3.301);
   endspecify
 endmodule
 `endcelldefine

@@ -6,7 +6,7 @@ from ..canvas import Canvas, snap
 
 INVERTER = ((0.13, 0.50), (0.13, 1.00))           # MN1, MP1, lv (L, W)
 PULL_DOWN = (0.60, 1.00)                           # MN2A, MN2B, MN3A, MN3B
-LOAD = (3.00, 0.15)                                # MP2, MP3
+LOADS = ((2.25, 0.15), (3.00, 0.15))               # MP2, MP3
 KEEPER = (0.60, 0.30)                              # MN6
 NOR = ((0.60, 1.00), (0.60, 1.00), (0.50, 1.00))   # MN4, MN5, MP4 and MP5
 
@@ -16,7 +16,7 @@ ISLAND_RIGHT = 5.08                                # MP1's pSD keeps pSD.d1 from
 THIN_RIGHT = 4.72                                  # end of the oxide-free stretch of the NMOS region
 PULL_DOWN_X = (5.76, 7.20)                         # MN2A, MN2B
 CHAIN_X = (9.84, 11.28, 12.72, 14.16, 15.60)       # MN3A, MN3B, MN6, MN4, MN5
-LOAD_X = (9.84, 13.63)                             # MP2, MP3
+LOAD_X = (10.215, 13.63)                           # MP2, MP3
 XB_GATE_X = 13.20                                  # MP3's gate contact, clear of MP5's drain above
 NOR_PMOS_X = (14.16, 15.60)                        # MP5 over MP3's gate, MP4 Gat.b clear of it
 
@@ -91,10 +91,11 @@ def draw(template):
     # load pair, low in the PMOS region, VDD diffusions bridged
     # PMOS row: XB, X, VDD, VDD, XB, X.
     low = template["regions.pmos_oxide"][0]
-    span = (low, snap(low + 2 * (rule("TGO.a") + (rule("Cnt.a") + 2 * rule("Cnt.c") - LOAD[1]) / 2) + LOAD[1]))
+    width = LOADS[0][1]
+    span = (low, snap(low + 2 * (rule("TGO.a") + (rule("Cnt.a") + 2 * rule("Cnt.c") - width) / 2) + width))
     x_tap = snap(mn3a.drain.centre[0] - LOAD_X[0])
-    mp2 = canvas.transistor("pmos", LOAD_X[0], *LOAD, source="right", oxide=span, tap=x_tap)
-    mp3 = canvas.transistor("pmos", LOAD_X[1], *LOAD, source="left", oxide=span, tap=snap(XB_GATE_X - LOAD_X[1]))
+    mp2 = canvas.transistor("pmos", LOAD_X[0], *LOADS[0], source="right", oxide=span, tap=x_tap)
+    mp3 = canvas.transistor("pmos", LOAD_X[1], *LOADS[1], source="left", oxide=span, tap=snap(XB_GATE_X - LOAD_X[1]))
     canvas.bridge(mp2.source_diffusion, mp3.source_diffusion)
     vdd_join = canvas.join(mp2.source, mp3.source)
 

@@ -28,7 +28,7 @@ vvddl vddl 0    {vddl}
 xdetector hold vdet vddl 0 esvio_vddl_detector
 xmn2a xb vddl 0 0 sg13_hv_nmos l=0.60u w=1.00u
 xmn2b xb vddl 0 0 sg13_hv_nmos l=0.60u w=1.00u
-xmp2  xb 0 vdd vdd sg13_hv_pmos l=3.00u w=0.15u
+xmp2  xb 0 vdd vdd sg13_hv_pmos l=2.25u w=0.15u
 .control
 op
 let detector_current_a = i(vsense)

@@ -60,11 +60,13 @@ all of them.
 
 The predriver path (esvio_vddl_detector, esvio_level_up, esvio_predriver),
 the two VDDIO-domain detectors and the clamping bias are signed off in
-`signoff/control.toml` at the nine corners of its limits.
-signoff applies one process to both device families at a corner, so the
-gating row with hv devices at sf and lv devices at ss is run by `make mixed`,
-which selects the two model sections apart and fails when the settle error
-exceeds the row's limit at -40 C or 125 C.
+`signoff/control.toml` at the nine corners of its limits. The project's own
+gating row, `gating_oe_settle` in `signoff/predriver.toml`, toggles OE while
+Dout holds 0 and then 1, with the OE level-up driving four predrivers as in
+the demonstrator. signoff applies one process to both device families at a
+corner, so both gating benches with hv devices at sf and lv devices at ss are
+run by `make mixed`, which selects the two model sections apart and fails
+when the settle error exceeds the row's limit at -40 C or 125 C.
 
 ## 2 Cells
 
