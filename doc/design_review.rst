@@ -620,6 +620,12 @@ not kept. The table gives each finding and what answers it.
      - serious
      - MP2 shortened from 3.00 to 2.25 µm: 0.020.
      - ``gating_oe_settle``, ``make mixed``.
+   * - P11
+     - Verilog and Liberty of esvio_level_up gave Y = A, with HOLD held at
+       0 V as a bias input, yet HOLD high gives Y = 0.
+     - moderate
+     - HOLD is a logic input: Y = A & !HOLD.
+     - ``tests/test_view_functions.py``; signoff ``logic``.
 
 8 Review of the detectors and the clamping bias
 ===============================================

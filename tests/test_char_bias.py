@@ -125,6 +125,32 @@ def test_shifter_refusals(cell, corners, words):
         run.level_shifter(cell, corners)
 
 
+def level_up():
+    return Cell("esvio_level_up", ["A", "HOLD", "Y", "VDD", "VDDL", "VSS"], ["A", "HOLD"], ["Y"],
+                ["VDD", "VDDL", "VSS"], ROOT / "level_up.spice", {"A": "VDDL", "HOLD": "VDD", "Y": "VDD"}, {})
+
+
+def low_side(vdd, vddl):
+    return Corner("c", "tt", vdd, 25, params={"vddl": vddl})
+
+
+def test_input_on_the_output_supply_is_an_enable():
+    found = run.level_shifter(level_up(), [low_side(3.3, 1.2), low_side(3.0, 1.08)])
+    assert found.data == ("A",) and found.enable == ("HOLD",)
+    assert found.kind == "LH" and found.input_range == (1.08, 1.2) and found.output_range == (3.0, 3.3)
+
+
+def test_data_inputs_on_two_supplies_fail():
+    cell = level_up()
+    cell.domains["HOLD"] = "VDDIO"
+    with pytest.raises(run.CharError, match="data inputs swing to VDDIO, VDDL"):
+        run.level_shifter(cell, [Corner("c", "tt", 3.3, 25, params={"vddl": 1.2, "vddio": 1.8})])
+
+
+def test_converter_has_no_enable():
+    assert run.level_shifter(converter(), [corner(3.3, 1.2)]).enable == ()
+
+
 def test_judging_reads_every_configuration(tmp_path):
     (tmp_path / "a.toml").write_text('[library]\ncells = ["x"]\n[[corner]]\nname = "one"\nprocess = "tt"\n'
                                      'vdd = 3.3\ntemp = 25\n')
@@ -165,6 +191,13 @@ def test_writer_marks_a_level_shifter():
     assert text.count("level_shifter_data_pin") == 1
     assert text.count("std_cell_main_rail") == 1
     assert text.index("std_cell_main_rail") < text.index("pg_pin (VDDIO)")
+
+
+def test_writer_marks_the_enable_pin():
+    text = cell_text(liberty.Shifter("HL", (3.0, 3.3), (1.104, 3.3), ("UP",), enable=("VL",)))
+    assert text.count("level_shifter_enable_pin : true;") == 1
+    assert text.index("pin (VL)") < text.index("level_shifter_enable_pin")
+    assert "level_shifter_enable_pin" not in cell_text(liberty.Shifter("HL", (3.0, 3.3), (1.104, 3.3), ("UP",)))
 
 
 def test_writer_leaves_other_cells_plain():

@@ -6,9 +6,10 @@ module esvio_level_up (A, HOLD, Y);
   input A;
   input HOLD;
   output Y;
-  assign Y = A;
+  assign Y = (A & ~HOLD);
   specify
     (A => Y) = (0.797, 3.301);
+    (HOLD => Y) = (0.332, 0.126);
   endspecify
 endmodule
 `endcelldefine

@@ -52,6 +52,7 @@ class Shifter:
     output_range: tuple
     data: tuple                 # inputs that carry the shifted signal
     main_rail: str = "VDD"
+    enable: tuple = ()          # inputs on the output's supply that gate the output
 
 
 @dataclass
@@ -172,6 +173,8 @@ def _cell(cell: CellData, library: Library) -> list:
         lines += [f"    pin ({name}) {{", "      direction : input;", *related(pin)]
         if shifter and name in shifter.data:
             lines += ["      level_shifter_data_pin : true;", f"      {_range('input', shifter.input_range)}"]
+        if shifter and name in shifter.enable:
+            lines.append("      level_shifter_enable_pin : true;")
         if pin.capacitance is not None:
             lines += [f"      capacitance : {_n(pin.capacitance)};",
                       f"      rise_capacitance : {_n(pin.rise_capacitance)};",

@@ -248,13 +248,20 @@ def _ports(path: Path, cell: str) -> list:
 def level_shifter(cell: Cell, judged: list) -> liberty.Shifter:
     """Level-shifter attributes from the cell's domains and every corner that judges it."""
     sides = {}
-    for side, pins in (("input", cell.inputs), ("output", cell.outputs)):
-        rails = sorted({cell.domains.get(pin, "VDD") for pin in pins})
-        if len(rails) != 1:
-            raise CharError(f"{cell.name}: its {side}s swing to {', '.join(rails) or 'no supply'}, not to one supply")
-        sides[side] = rails[0]
-    if sides["input"] == sides["output"]:
-        raise CharError(f"{cell.name}: inputs and outputs both swing to {sides['input']}, so it shifts no level")
+    rails = sorted({cell.domains.get(pin, "VDD") for pin in cell.outputs})
+    if len(rails) != 1:
+        raise CharError(f"{cell.name}: its outputs swing to {', '.join(rails) or 'no supply'}, not to one supply")
+    sides["output"] = rails[0]
+
+    # Inputs on the output's supply enable the shift (HOLD of esvio_level_up)
+    data = [pin for pin in cell.inputs if cell.domains.get(pin, "VDD") != sides["output"]]
+    enable = [pin for pin in cell.inputs if pin not in data]
+    if not data:
+        raise CharError(f"{cell.name}: inputs and outputs both swing to {sides['output']}, so it shifts no level")
+    rails = sorted({cell.domains.get(pin, "VDD") for pin in data})
+    if len(rails) != 1:
+        raise CharError(f"{cell.name}: its data inputs swing to {', '.join(rails)}, not to one supply")
+    sides["input"] = rails[0]
     if not judged:
         raise CharError(f"{cell.name}: no sign-off configuration gives it a corner")
     pairs = [(corner.supply(sides["input"]), corner.supply(sides["output"])) for corner in judged]
@@ -264,7 +271,7 @@ def level_shifter(cell: Cell, judged: list) -> liberty.Shifter:
             "LH" if all(out >= into for into, out in pairs) else "HL_LH")
     inputs, outputs = [into for into, _ in pairs], [out for _, out in pairs]
     return liberty.Shifter(kind, (min(inputs), max(inputs)), (min(outputs), max(outputs)),
-                           tuple(cell.inputs))
+                           tuple(data), enable=tuple(enable))
 
 
 def _supply_names(cells) -> list:
