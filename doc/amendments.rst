@@ -265,9 +265,12 @@ The narrowest margins are 27 mV between the detector and the pair at ss and
 Mismatch was not simulated in the project.
 
 The detector drives HOLD only once VDD exceeds two hv PMOS thresholds,
-about 1.1 V at -40 C. Below that the path from the pairs to OEH is not
-driven, and the row ``oeh_vdd_ramp`` holds with its grounded load only
-(``doc/design_review.rst``, section 7, P1). The last OEH stage has two PMOS
+which lies above 1.1 V at the cold corners. Below that a level-up pair keeps
+the state it last had, so a pair left with Y high drives OEH to VDD until
+HOLD rises. The row ``oeh_vdd_ramp`` holds for ramps from 0 V, but OEH
+exceeds its 0.1 V after a VDD sag with VDDL lost and in a DC sweep of VDD
+with VDDL at 0 V at the cold corners (``doc/design_review.rst``, section 7,
+P1). The last OEH stage has two PMOS
 in series and two NMOS in parallel, so that OEH stays within 0.1 V of
 ground while VDD passes the range where no gate switches yet.
 

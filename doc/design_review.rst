@@ -525,16 +525,21 @@ not kept. The table gives each finding and what answers it.
      - Covering test or run
    * - P1
      - The detector feeds S through two hv PMOS in series, so HOLD is not
-       driven while VDD is below about 1.1 V at −40 °C. With an hv inverter
-       as the load of OEH instead of a grounded capacitor, OEH reached
-       0.457 V at VDD 0.693 V (ss, −40 °C, 1 µs steps), and ramps of 10 µs
-       to 100 ms failed likewise.
+       driven while VDD is below two hv PMOS thresholds, which lies above
+       1.1 V at the cold corners. Below that a level-up pair keeps its last
+       state, and a pair left with Y high drives OEH to VDD until HOLD
+       rises. With an hv inverter as the load of OEH instead of a grounded
+       capacitor, OEH reached 0.457 V at VDD 0.693 V in a ramp from 0 V
+       (ss, −40 °C, 1 µs steps), and ramps of 10 µs to 100 ms failed
+       likewise.
      - serious
      - None in this release. A path with one threshold at VDDL = 0 V draws
        microamps from VDD while VDDL is present, against the 0.3 µA of
        ``hold_supply_current``; the 30 to 40 µm of channel that would keep
        it within that does not fit a row cell. The row ``oeh_vdd_ramp``
-       passes with its grounded 50 fF.
+       passes with its grounded 50 fF for ramps from 0 V; after a VDD sag
+       with VDDL lost, and in a DC sweep of VDD at the cold corners, OEH
+       exceeds 0.1 V.
      - Listed miss ``plan:case:hold_below_1v1``, with the deck
        ``tests/cases/vdd_ramp_gate_load.sp`` and its expected failure in
        ``tests/test_listed_misses.py``.
