@@ -179,7 +179,8 @@ their sources.
 |---|---|
 | level_shifter_type | HL where the output supply is at most the input supply at every corner, LH where at least, else HL_LH |
 | input_voltage_range, output_voltage_range | least and greatest input and output supply over every corner of every configuration in `signoff/` that lists the cell |
-| level_shifter_data_pin | the signal inputs, not the bias inputs |
+| level_shifter_data_pin | the signal inputs on a supply other than the output's (A of esvio_level_up, UP of esvio_level_converter) |
+| level_shifter_enable_pin | the signal inputs on the output's supply (HOLD of esvio_level_up) |
 | std_cell_main_rail | VDD, the row rail |
 
 The attributes are the same in every Liberty file, so esvio_typ.lib and
