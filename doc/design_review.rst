@@ -630,7 +630,7 @@ not kept. The table gives each finding and what answers it.
        0 V as a bias input, yet HOLD high gives Y = 0.
      - moderate
      - HOLD is a logic input: Y = A & !HOLD.
-     - ``tests/test_view_functions.py``; signoff ``logic``.
+     - ``tests/test_bias_inputs.py``; signoff ``logic``.
 
 8 Review of the detectors and the clamping bias
 ===============================================
